@@ -1,24 +1,42 @@
 CONFIG := signoff/mahlok.toml
-BENCHES := pulse dc ac loopbreak stb wakeup noise supply trim
+BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating trim
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all test pytest signoff clean $(BENCHES:%=tt-%)
+.PHONY: all test pytest gds rules plot-layout crossings signoff clean $(BENCHES:%=tt-%)
 
 # WHOLE FRONT END AT TT
-all: $(BENCHES:%=tt-%)
+all: gds
+	@$(MAKE) --no-print-directory $(BENCHES:%=tt-%)
 	@for bench in $(BENCHES); do head -n 1 build/tt/$$bench.log; done
 
 $(BENCHES:%=tt-%): tt-%:
 	@mkdir -p build/tt
 	signoff sim $(CONFIG) $* --corner tt --out build/tt/$* -j 1 > build/tt/$*.log 2>&1 || { cat build/tt/$*.log; exit 1; }
 
+# DRAWN CORE
+gds:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mahlok_core.py build/gds/mahlok_core.gds
+
+rules: gds
+	$(PYTHON) -m layout.rules build/gds/mahlok_core.gds
+
+plot-layout: gds
+	$(PYTHON_EXE) layout/plot_core.py build/gds/mahlok_core.gds doc/mahlok_core.png
+
+# RANGE CROSSINGS, OUTSIDE CI
+crossings:
+	@mkdir -p build/crossings
+	$(PYTHON) -m crossings.run --out build/crossings --report doc/crossings.rst
+
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@mkdir -p build
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

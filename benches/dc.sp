@@ -1,4 +1,4 @@
-Mahlok DC transimpedance and output-stage headroom
+Mahlok DC transimpedance
 .include ../spice/ota.spice
 .include ../spice/feedback.spice
 .include ../spice/cmfb.spice
@@ -42,25 +42,5 @@ let vd = v(outp)-v(outn)
 let last = length(vd)-1
 let zt = (vd[last]-vd[0])/40u/1000
 echo "zt_kohm = $&zt"
-
-* HEADROOM AT 20 UA, TRIM AT +31 AND -31
-foreach sign 0 1
-  alterparam tmag=1
-  alterparam tsgn=$sign
-  reset
-  alter ipd dc = 20u
-  op
-  let m_drvp = @n.xdut.xcore.xota.xmdp.nsg13_lv_nmos[vsat]
-  let m_drvn = @n.xdut.xcore.xota.xmdn.nsg13_lv_nmos[vsat]
-  let m_ldp = @n.xdut.xcore.xota.xmcp.nsg13_lv_nmos[vsat]
-  let m_ldn = @n.xdut.xcore.xota.xmcn.nsg13_lv_nmos[vsat]
-  echo "trim_sign $sign: drivers $&m_drvp $&m_drvn loads $&m_ldp $&m_ldn V beyond saturation"
-  let m_tail = @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[vsat]
-  echo "trim_sign $sign: tail $&m_tail V beyond saturation"
-  let worst = min(min(m_drvp, m_drvn), min(m_ldp, m_ldn))*1000
-  set worst_$sign = $&worst
-end
-let headroom = min($worst_0, $worst_1)
-echo "headroom_mv = $&headroom"
 .endc
 .end

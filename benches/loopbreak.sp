@@ -41,7 +41,6 @@ Cln2 outn2 0 0.5p
 
 .control
 save vdd sp sn sp2 sn2 vcmref vcmref2 vb2
-save @n.xcore.xal.xmap.nsg13_lv_pmos[ids] @n.xcore.xota.xmbp.nsg13_lv_nmos[ids] @n.xcore.xota.xm1.nsg13_lv_pmos[ids]
 op
 let supply = v(vdd)
 let vcm_ref = v(vcmref)
@@ -63,17 +62,6 @@ let vf = (v(sp)+v(sn))/2
 let vf_bare = (v(sp2)+v(sn2))/2
 wrdata fitted_up.txt vf
 wrdata bare_up.txt vf_bare
-let last = length(vf)-1
-let ib_rail = abs(@n.xcore.xal.xmap.nsg13_lv_pmos[ids][last])*1e6
-let inb_rail = abs(@n.xcore.xota.xmbp.nsg13_lv_nmos[ids][last])*1e6
-echo "branch_ua_at_vdd = $&ib_rail"
-echo "nb_load_ua_at_vdd = $&inb_rail"
-let branch_to_nb = ib_rail/inb_rail
-echo "branch_to_nb = $&branch_to_nb"
-let ibranch = abs(@n.xcore.xal.xmap.nsg13_lv_pmos[ids])
-let ipair = abs(@n.xcore.xota.xm1.nsg13_lv_pmos[ids])
-let share = ibranch/(ibranch+ipair)*100
-meas dc branch_share_pct find share at=$vcm_ref
 
 dc vt $supply 0 -5m
 let vf = (v(sp)+v(sn))/2

@@ -37,35 +37,12 @@ Rpd inp inn 10meg
 
 .control
 save vdd#branch
-save @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xota.xmlp.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xmln.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xcmfb.xmt.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmpd.nsg13_lv_pmos[ids] @n.xdut.xbias.xmvd.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmrs.nsg13_lv_pmos[ids]
 tran 5n 10u
 let idd = -i(vdd)
-let i_tail = abs(@n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids])
-let i_stage2 = abs(@n.xdut.xcore.xota.xmlp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xota.xmln.nsg13_lv_pmos[ids])
-let i_cmfb = abs(@n.xdut.xcore.xcmfb.xmt.nsg13_lv_pmos[ids])
-let i_pb = abs(@n.xdut.xbias.xmpd.nsg13_lv_pmos[ids])
-let i_vb2 = abs(@n.xdut.xbias.xmvd.nsg13_lv_pmos[ids])
-let i_vcmref = abs(@n.xdut.xbias.xmrs.nsg13_lv_pmos[ids])
 
 * ENABLED
 meas tran idd_on avg idd from=2u to=3u
-meas tran tail_a avg i_tail from=2u to=3u
-meas tran stage2_a avg i_stage2 from=2u to=3u
-meas tran cmfb_a avg i_cmfb from=2u to=3u
-meas tran pb_a avg i_pb from=2u to=3u
-meas tran vb2_a avg i_vb2 from=2u to=3u
-meas tran vcmref_a avg i_vcmref from=2u to=3u
-let rest = (idd_on-tail_a-stage2_a-cmfb_a-pb_a-vb2_a-vcmref_a)*1e6
 let idd_ma = idd_on*1000
-foreach branch tail stage2 cmfb pb vb2 vcmref
-  let branch_ua = {$branch}_a*1e6
-  echo "i_$branch = $&branch_ua uA"
-end
-echo "other_ua = $&rest"
 echo "idd_ma = $&idd_ma"
 
 * POWER-DOWN, IBIAS ON AND OFF

@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification followed. Each finding below was carried into the first-cut circuit and its benches.
-The table gives the failing case as it was found, its severity, the fix in the tree and the bench,
-row or test that covers it. Rows named here are those of ``signoff/mahlok.toml`` and its included
-limits. The review figures were hand estimates; the runs named in the last column give the measured
-ones, listed in the README.
+The plan was reviewed three times: before any circuit existed, again before the core was drawn,
+and once more on the first-cut circuit and its benches. Each table gives the failing case as it was
+found, its severity, the fix in the tree and the bench, row or test that covers it. Rows named here
+are those of ``signoff/mahlok.toml`` and ``signoff/core.toml`` with their included limits. The
+plan-review figures were hand estimates. The runs named in the last column give the measured ones,
+listed in the README.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -40,11 +43,12 @@ ones, listed in the README.
        against a fixed half of the first-stage load, so wake-up is slow and the state at VDD can
        stay stable.
      - Fails rows
-     - The fixed nb bias carries 15% of the first-stage load (6 of 40 uA). vb2 is VDD less a PMOS
-       diode with the branch's length and well (``spice/bias.spice``).
-     - ``benches/loopbreak.sp`` prints the branch and nb currents at Vt = VDD and the branch share
+     - The fixed nb bias carries 12% of the first-stage load (5.6 of 48 uA at tt). vb2 is VDD less
+       a PMOS diode with the branch's length and well (``spice/bias.spice``).
+     - ``benches/operating.sp`` prints the branch and nb currents at Vt = VDD and the branch share
        at Vt = vcmref (own rows antilock_strength, at least 2, and antilock_share, at most 10%);
-       rows crossings and rail_crossings; ``benches/wakeup.sp`` from VDD.
+       rows crossings and rail_crossings in ``benches/loopbreak.sp``; ``benches/wakeup.sp`` from
+       VDD.
    * - 4
      - Tying the shared vb2 net to VDD for the bare sweep lifts vcmref, so the bare and fitted
        sweeps compare different operating points.
@@ -60,8 +64,8 @@ ones, listed in the README.
      - vcmref is a fixed fraction of VDD and the input pair runs at 0.5 uA/um. The fraction was
        raised from 4/13 to 1/3 of VDD after the first cut missed the headroom at slow_hot (see
        the failures log).
-     - ``benches/dc.sp`` prints VDS less VDSAT of the drivers and first-stage loads at 20 uA with
-       trim at plus and minus 31 (own row output_headroom, at least 30 mV), and the tail's.
+     - ``benches/operating.sp`` prints VDS less VDSAT of the drivers and first-stage loads at 20 uA
+       with trim at plus and minus 31 (own row output_headroom, at least 30 mV), and the tail's.
    * - 6
      - The sleep-current budget left out NMOS leakage of the en and mirror paths at fast_hot, and a
        bench drawing ibias from vdd would read 10 uA.
@@ -79,7 +83,125 @@ ones, listed in the README.
        are met without it.
      - ``benches/wakeup.sp`` prints when vcmref and pb settle beside settle_ns (rows wakeup,
        wakeup_fast).
+
+Layout plan
+-----------
+
+Before the core was drawn, the plan's layout section was read against the core's netlists as built,
+the kit's DRC deck and the sign-off tool's rules for drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 8
+     - With the core extracted, its devices are renumbered. Decks that probe an inner core device
+       by name (dc, loopbreak, supply) fail in ngspice, which voids every row of those decks.
+     - Blocks a bench
+     - No deck that runs on the extracted core probes an inner device. Device figures come from
+       ``benches/operating.sp``, which wires the core's children itself under the name
+       ``mahlok_core_schematic``, so it always runs on the schematic and says so.
+     - Every row of ``signoff/mahlok.toml`` at its corners with the core extracted; own rows
+       output_headroom, antilock_strength and antilock_share on the operating bench.
+   * - 9
+     - The anti-lockup fault patched ``spice/mahlok_core.spice``, which the extracted core no
+       longer reads, so the fault would stop reaching the simulation.
+     - Hides a failure
+     - The fault now patches ``spice/bias.spice``, which stays schematic. The vb2 generator's
+       enable switch has its drain on vb2 instead of vbs, which holds vb2 at VDD.
+     - Faults vb2_switch_on_vb2_loopbreak (row rail_crossings) and vb2_switch_on_vb2_wakeup (row
+       wakeup), both caught by ``signoff run signoff/mahlok.toml``.
+   * - 10
+     - Cc was written with the output second and Cf and Cs with the output first, while LVS takes
+       a MIM's first node as its TopMetal1 plate.
+     - Fails LVS
+     - Cf and Cs are rewritten with the output second (``spice/feedback.spice``,
+       ``spice/cmfb.spice``), so the summing and sense nodes carry the top plates, and the
+       layout script draws every MIM that way.
+     - LVS of the core in ``signoff run signoff/core.toml``.
+   * - 11
+     - One n-well tie row cannot keep every P+ point of the two-row input well within 20 um of a
+       tie (LU.a).
+     - Fails DRC
+     - Every n-well has tie strips along both long sides, drawn by ``layout/mahlok_core.py``.
+     - DRC of the core in ``signoff run signoff/core.toml``.
+   * - 12
+     - A dropped driver tie row and a second row drawn ABBA instead of BAAB pass every check, so
+       neither serves as a layout fault.
+     - Hides a failure
+     - The layout fault is a slip that LVS sees (input device M2 gated from gp). The dropped tie
+       row is a known-answer case of the project's own rule script.
+     - Fault input_pair_gated_from_one_side in ``signoff/core.toml``; ``tests/test_rules.py``
+       (N+ at 19.9 and 20.1 um from the next tie after a dropped row).
+
+First cut
+---------
+
+The first-cut circuit was run over 40 mismatch samples at the corners and read against its own
+comments. Figures below are from ``signoff run signoff/mahlok.toml`` with the core extracted,
+except where the operating bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At fast_hot over 40 samples the enabled output common mode lay 18.1 mV from vcmref on
+       average and 28.4 mV at worst, and output_headroom fell to 29.6 mV. The CMFB diode carried
+       13.0 uA against 11.0 uA on the other side at tt, because the first-stage loads had to
+       carry 3.6 times the diode's current while they were 3.4 times its width, and the fixed
+       nb share did not scale with the tail.
+     - Fails rows
+     - The CMFB tail is half the OTA tail (both mirrored from pb), the cmg loads are exactly twice
+       the CMFB diode, and each diode has a replica of half the nb load beside it, so the nb
+       share drops out of the balance. The loads were widened to 24 um (1.8 uA/um), which lowers
+       their VDSAT at fast_hot.
+     - Own rows wakeup_reference (4 corners, at most 5.1 mV) and wakeup_reference_mismatch (40
+       samples at slow_cold and fast_hot, at most 13.8 mV); output_headroom (at least 48.3 mV)
+       and output_headroom_mismatch (40 samples at fast_hot, at least 45.8 mV), both on the
+       operating bench.
+   * - C2
+     - Comments stated untrue figures: the tail as 80 uA and 8x the pb diode, the second-stage
+       loads as 200 uA and 20x, the CMFB tail as 20 uA and 2x, the trim LSB as 0.19 uA.
+     - Misleads
+     - Each comment now gives the ratio by width and the current of the op point at tt (tail
+       97 uA at 4x, loads 254 uA at 10x, CMFB tail 48 uA at 2x, pb 25 uA, LSB 0.18 uA).
+     - ``benches/operating.sp`` at tt prints the branch currents.
+   * - C3
+     - One trim LSB moved the output by 1.75 mV against untrimmed offsets of -2.6 to +2.2 mV at
+       tt, so the step set the residue (0.97 mV at tt, 1.35 mV at fast_hot). The unit
+       sources carried ``m=``, which gives each binary weight a single mismatch draw.
+     - Weakens a row
+     - The unit is 0.6 by 8 um, half the former current, and every unit is its own instance
+       (31 in all). The span is still at least 24.6 mV (fast_hot) against 20 mV.
+     - Rows trim_span and offset_trimmed (0.55 mV at tt); own rows offset_trimmed_fast_hot
+       (0.76 mV) and offset_trimmed_slow_cold (0.50 mV), each over 40 samples.
+   * - C4
+     - Inner-device probes in decks that carry rows (finding 8).
+     - Blocks a bench
+     - As finding 8.
+     - As finding 8.
+   * - C5
+     - The anti-lockup fault would not reach the extracted core (finding 9).
+     - Hides a failure
+     - As finding 9.
+     - As finding 9.
+   * - C6
+     - MIM plate order (finding 10).
+     - Fails LVS
+     - As finding 10.
+     - As finding 10.
+   * - C7
      - The wake-up bench took its final value from the end of the same transient. A core whose
        anti-lockup branch never acts stays at VDD from a preset to VDD and reads as settled at once.
      - Hides a failure
@@ -87,8 +209,8 @@ ones, listed in the README.
        common mode must lie within 20 mV of vcmref.
      - ``benches/wakeup.sp`` (own row wakeup_reference, and wakeup_preset, which checks that each
        preset still sits within 50 mV of its rail at the enable edge); fault
-       antilock_gate_at_vdd_wakeup, which wires the anti-lockup gates to VDD and must fail row
-       wakeup.
+       vb2_switch_on_vb2_wakeup, which holds vb2 at VDD and must fail row wakeup.
+
 
 Minor points
 ------------
@@ -96,4 +218,10 @@ Minor points
 - The noise budget left out the OTA voltage noise through Rf. The recomputed total stays well
   below the limit, and ``benches/noise.sp`` measures it at 27 C and 125 C.
 - The trim span is smallest with rppd at bcs. ``mahlok/trim.py`` measures it at every corner.
-- The CI time must also count the configuration of the drawn core, which is not built yet.
+- The CI time must also count the configuration of the drawn core. The whole of CI is timed in the
+  README.
+- The project's own rule script measures LU.b at every point of N+, which is stricter than the
+  kit's deck, whose LU.b flags only an N+ shape that no sized tie touches. It can fail a layout
+  that the kit's DRC passes.
+- TM2.bR runs in the kit's deck only in its recommended mode, so the project's own rule script is
+  the check that measures it.

@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each failure met while building the front end, with its cause and the fix that went into the
-tree. Figures are from the schematic, run with ``signoff sim signoff/mahlok.toml BENCH --corner
-CORNER``, on a copy with the fault patch applied where a section says so.
+tree. Figures are from ``signoff sim signoff/mahlok.toml BENCH --corner CORNER``, on a copy with a
+fault patch applied where a section says so. The first six sections were met before the core was
+drawn and their figures come from the schematic. The figures that the dc and loopbreak benches
+printed then (headroom_mv, branch_share_pct) now come from the operating bench.
 
 pb starved at slow_cold
 -----------------------
@@ -42,7 +44,7 @@ Wake-up bench read a locked output as settled
 ---------------------------------------------
 
 The wake-up bench as planned took its final value from the end of its own transient. With the
-anti-lockup gates wired to VDD (tests/faults/antilock_gate_at_vdd.patch applied to a copy), the
+anti-lockup gates wired to VDD (the fault patch of that time, applied to a copy of the core netlist), the
 enabled operating point itself lands with both outputs at VDD (802 mV above vcmref at tt), and the
 run preset to VDD stays there and settles in 14 ns. Measured against the enabled operating point,
 the other run, preset to ground, never settles within the 3 us window.
@@ -71,3 +73,88 @@ With en rising 200 ns into the run, leakage at fast_hot had pulled the outputs p
 
 Fix: en now rises 20 ns into the run, where the preset sits 30 mV below VDD at fast_hot. The bench
 prints the distance of either preset from its rail at the edge (row wakeup_preset, at most 50 mV).
+
+Common mode off vcmref under mismatch
+-------------------------------------
+
+Over 40 samples at fast_hot (``signoff sim signoff/mahlok.toml wakeup --corner fast_hot --samples
+40``) the enabled output common mode lay 18.1 mV from vcmref on average and 28.4 mV at worst. At tt
+the CMFB error amplifier ran 13.0 uA against 11.0 uA. The first-stage loads had to carry the pair
+current less the fixed nb load, 3.6 times the diode's current, while they were 3.4 times its
+width, and the nb load current follows the reference diode while the tails follow pb. The error
+amplifier made up the difference with an input offset.
+
+Fix: the CMFB tail is half the OTA tail, the cmg loads are exactly twice the CMFB diode, and each
+diode has beside it a replica of half the nb load, so that balance holds for any nb current. The
+nominal error fell to 0.25 mV at tt and at most 4.7 mV at the four corners (schematic, op point).
+
+Output headroom under mismatch at fast_hot
+------------------------------------------
+
+With the CMFB repaired and the loads at 16 um, the extracted core met output_headroom nominally at
+fast_hot (30.7 mV) but 10 of 40 samples fell below 30 mV, the worst at 28.7 mV
+(``signoff run signoff/mahlok.toml``, row output_headroom_mismatch). The first-stage loads set the
+limit there, because their drains sit at the driver VGS, which is lowest at fast_hot, while the
+drivers kept 158 mV.
+
+Fix: the cmg loads were widened from 16 to 24 um and the CMFB diodes from 8 to 12 um, keeping the
+ratio of 2. The loads' VDSAT falls, the nominal headroom at fast_hot rose to 48.3 mV and the worst
+of 40 samples to 45.8 mV. The common-mode phase margin fell from 66.7 to 60.4 degrees at fast_hot,
+against 45, and the nominal common-mode error rose to 3.6 mV at tt and 5.1 mV at slow_cold,
+because the wider diode's VGS now sits further below the driver VGS that the loads' drains see.
+
+Trim step larger than the offset it trims
+-----------------------------------------
+
+One LSB of the first DAC moved the output by about 1.75 mV, while the untrimmed offsets over 40
+samples at tt lay between -2.6 and +2.2 mV, so the residue was set by the step (0.97 mV at tt,
+1.35 mV at fast_hot over 40 samples). The binary weights were single devices with ``m=``, so each
+weight drew one mismatch value.
+
+Fix: the unit source is 0.6 by 8 um (0.18 uA at tt, 0.88 mV at the output), and every unit is its
+own instance. The span is 24.6 mV at fast_hot, the smallest of the corners, and the trimmed offset
+over 40 samples is at most 0.55 mV at tt, 0.76 mV at fast_hot and 0.50 mV at slow_cold with the
+core extracted.
+
+Common-mode error below the unit's prefix
+-----------------------------------------
+
+Once the CMFB was repaired, the wake-up bench printed ref_cm_error_mv as 0.25 at tt, and signoff
+stopped judging the row wakeup_reference, because a figure that small seemed to lack the prefix of
+its unit.
+
+Fix: the wakeup bench lists ref_cm_error_mv under ``as_printed``, so the figure is taken as
+printed in mV.
+
+Drawn-core rows read as schematic
+---------------------------------
+
+The first configuration of the drawn core listed the bias block and the trim DAC as cells with no
+layout. ``signoff run signoff/core.toml`` then failed bandwidth_drawn as "met on the schematic",
+although the extracted core was simulated, because a listed cell without a layout marks every
+figure as schematic.
+
+Fix: both configurations list only ``mahlok_core``. The decks and the trim bench include the bias
+block and the trim DAC themselves, and signoff notes their devices as kit devices in no layout.
+``mahlok/trim.py`` includes the schematic of each block that signoff's cell netlist does not
+define, so the extracted core is never defined twice.
+
+Layout rule errors while drawing
+--------------------------------
+
+The first GDS of the core failed the kit's DRC on pSD.b (the implants of adjacent PMOS units left
+a narrow gap), M3.d, Cnt.d and V4.b. A TopVia1 stacked on a Via4 at the MIM top-plate landing was
+not accepted by the extractor.
+
+Fix: one pSD box now covers each whole PMOS row, the Metal3, contact and Via4 errors were cleared
+in the script's placement, and TopVia1 and Via4 stand side by side at each landing. DRC reports no error and LVS
+matches (``signoff run signoff/core.toml``).
+
+Separation check hidden by its own layer
+----------------------------------------
+
+In the project's rule script, KLayout's separation check of the wide part of a line against the
+whole layer reported nothing, because each wide shape shields itself in the second input.
+
+Fix: the script checks the wide part against itself and against the rest of the layer, and the
+tests draw every spacing case on both sides of its limit.

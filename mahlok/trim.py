@@ -21,12 +21,21 @@ FAILURE = re.compile(
     r"error|abort|fatal|timestep too small|no such (command|vector)|not a valid|unable to open|"
     r"not available|too (few|many) parameters|undefined|no circuit|cannot|can't",
     re.I)
+BLOCKS = {  # subcircuit and its schematic, in include order
+    "mahlok_ota": "spice/ota.spice",
+    "mahlok_feedback": "spice/feedback.spice",
+    "mahlok_cmfb": "spice/cmfb.spice",
+    "mahlok_antilock": "spice/antilock.spice",
+    "mahlok_core": "spice/mahlok_core.spice",
+    "mahlok_bias": "spice/bias.spice",
+    "mahlok_trimdac": "spice/trimdac.spice",
+}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 DECK = """Mahlok trim bench, dark differential offset against trim code
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/mahlok_core.spice"
+{blocks}
 .include "{root}/spice/mahlok.spice"
 
 * SUPPLY, REFERENCE AND ENABLE
@@ -252,17 +261,34 @@ def setting(name):
     return value
 
 
-def measure():
-    header, netlist, folder = Path(setting("HEADER")), Path(setting("NETLIST")), Path(setting("DIR")).resolve()
-    vdd = float(setting("VDD"))
-    for path in (header, netlist, ROOT / "spice/mahlok_core.spice", ROOT / "spice/mahlok.spice"):
+def deck_text(header, netlist):
+    """The trim deck around signoff's cell netlist."""
+    for path in (header, netlist, ROOT / "spice/mahlok.spice"):
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
 
-    deck = folder / "trim.sp"
+    # Signoff's netlist holds the listed cells only, the core extracted once it is drawn. Every
+    # other block comes from its schematic, and a block in the netlist must not be defined twice.
+    defined = netlist.read_text()
+    includes = []
+    for name, schematic in BLOCKS.items():
+        if re.search(rf"^\s*\.subckt\s+{name}\s", defined, re.I | re.M):
+            continue
+        path = ROOT / schematic
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+        includes.append(f'.include "{path}"')
+
     sources = [f"Vt{bit} ts{bit} 0 0" for bit in range(6)] + [f"Rt{bit} ts{bit} t{bit} 1k" for bit in range(6)]
-    deck.write_text(DECK.format(header=header.resolve(), netlist=netlist.resolve(), root=ROOT,
-                                bit_sources="\n".join(sources)))
+    return DECK.format(header=header.resolve(), netlist=netlist.resolve(), blocks="\n".join(includes),
+                       root=ROOT, bit_sources="\n".join(sources))
+
+
+def measure():
+    header, netlist, folder = Path(setting("HEADER")), Path(setting("NETLIST")), Path(setting("DIR")).resolve()
+    vdd = float(setting("VDD"))
+    deck = folder / "trim.sp"
+    deck.write_text(deck_text(header, netlist))
 
     with Session(deck, folder / "trim.log") as session:
         session.run(["set num_threads=1"])

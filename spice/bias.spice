@@ -11,8 +11,8 @@ XMnp ibias en nb vss sg13_lv_nmos w=1u l=0.13u          ; nb pass switch, the di
 XMnd nb enb vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * PB DIODE
-XMpd pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u             ; 20 uA, unit for every PMOS source; pulled off in power-down, so it blocks the sink's leakage
-XMpn pb nb vss vss sg13_lv_nmos w=5u l=1u               ; 2x the reference diode
+XMpd pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u             ; unit for every PMOS source, 25 uA at tt; pulled off in power-down, so it blocks the sink's leakage
+XMpn pb nb vss vss sg13_lv_nmos w=5u l=1u               ; 2x the reference diode by width; its drain sits 0.25 V above the diode, so 2.5x at tt
 XMpu pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * VB2: VDD LESS A PMOS DIODE

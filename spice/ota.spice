@@ -2,20 +2,20 @@
 .subckt mahlok_ota gp gn o1p o1n tail outp outn cmg nb pb enb vdd vss
 
 * TAIL AND INPUT PAIR
-XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4     ; 80 uA, 8x the pb diode
+XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4     ; 4x the pb diode, 97 uA at tt
 XM1 o1p gp tail tail sg13_lv_pmos w=80u l=0.5u ng=8    ; 0.5 uA/um, weak inversion keeps VSG near 0.5 V slow and cold
 XM2 o1n gn tail tail sg13_lv_pmos w=80u l=0.5u ng=8
 
 * FIRST-STAGE LOADS
-XMcp o1p cmg vss vss sg13_lv_nmos w=17u l=1u ng=4      ; 34 uA on the CMFB gate, 85% of the load; 1 uA/um for a low VDSAT under the driver VGS at fast and hot
-XMcn o1n cmg vss vss sg13_lv_nmos w=17u l=1u ng=4 
-XMbp o1p nb vss vss sg13_lv_nmos w=1.5u l=1u           ; 6 uA on the fixed bias, 15% of the load
+XMcp o1p cmg vss vss sg13_lv_nmos w=24u l=1u ng=4      ; 2x the CMFB diode; 1.8 uA/um keeps VDSAT under the driver VGS at fast and hot
+XMcn o1n cmg vss vss sg13_lv_nmos w=24u l=1u ng=4
+XMbp o1p nb vss vss sg13_lv_nmos w=1.5u l=1u           ; 5.6 uA at tt on the fixed bias, 12% of the load
 XMbn o1n nb vss vss sg13_lv_nmos w=1.5u l=1u
 
 * SECOND STAGE
-XMdp outp o1p vss vss sg13_lv_nmos w=80u l=0.25u ng=16 ; 3 uA/um keeps VDSAT under the 0.2 V low output at 125 C; gm2 about 2.5 mS
+XMdp outp o1p vss vss sg13_lv_nmos w=80u l=0.25u ng=16 ; 3 uA/um keeps VDSAT under the 0.2 V low output at 125 C; gm2 4.4 mS at tt
 XMdn outn o1n vss vss sg13_lv_nmos w=80u l=0.25u ng=16
-XMlp outp pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8    ; 200 uA, 20x the pb diode
+XMlp outp pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8    ; 10x the pb diode, 254 uA at tt
 XMln outn pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 
 * MILLER COMPENSATION

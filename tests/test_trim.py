@@ -286,3 +286,45 @@ def test_main_fails_on_missing_header(monkeypatch, capsys, tmp_path):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "header.spice does not exist" in captured.err
+
+
+# BLOCK SOURCES
+
+def write_inputs(tmp_path, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return header, netlist
+
+
+def test_deck_takes_every_block_from_its_schematic_when_the_netlist_has_none(tmp_path):
+    header, netlist = write_inputs(tmp_path, "* no cells\n")
+
+    text = trim.deck_text(header, netlist)
+    for schematic in ("ota", "feedback", "cmfb", "antilock", "mahlok_core", "bias", "trimdac"):
+        assert f'.include "{trim.ROOT}/spice/{schematic}.spice"' in text
+    assert f'.include "{netlist.resolve()}"' in text
+
+
+def test_deck_leaves_out_the_schematic_of_a_block_in_the_netlist(tmp_path):
+    header, netlist = write_inputs(tmp_path, "* extracted\n.SUBCKT mahlok_core gp gn sp sn\n.ENDS\n")
+
+    text = trim.deck_text(header, netlist)
+    assert "spice/mahlok_core.spice" not in text
+    assert f'.include "{trim.ROOT}/spice/bias.spice"' in text
+    assert f'.include "{trim.ROOT}/spice/trimdac.spice"' in text
+    assert "spice/mahlok.spice" in text
+
+
+def test_deck_does_not_take_a_longer_name_for_the_block(tmp_path):
+    header, netlist = write_inputs(tmp_path, ".subckt mahlok_core_schematic a b\n.ends\n")
+
+    assert f'.include "{trim.ROOT}/spice/mahlok_core.spice"' in trim.deck_text(header, netlist)
+
+
+def test_deck_fails_on_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(trim.SimulationError, match="cells.spice does not exist"):
+        trim.deck_text(header, tmp_path / "cells.spice")
