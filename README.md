@@ -53,7 +53,7 @@ block and the trim DAC stay schematic. The six leaf cells are one file each:
 
 ## Layout
 
-The core (OTA, feedback network, CMFB and anti-lockup pair) is one flat cell of 20,482 um2, drawn
+The core (OTA, feedback network, CMFB and anti-lockup pair) is one flat cell of 20,783 um2, drawn
 from the kit's PCells by layout/mahlok_core.py. The input pair and the anti-lockup halves share one
 n-well on the tail, M1 and M2 common-centroid in two rows (ABBA over BAAB) with the anti-lockup
 halves and a dummy at each row end. The drivers are interdigitated ABAB, the first-stage loads and
@@ -155,7 +155,8 @@ on signoff/pending.
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
 `make test` is the test command; .ci/run installs what the flow uses, sets up a virtual environment
-from requirements.txt and calls it. The whole of CI took CI_TIME on 8 cores. One bench at one corner
+from requirements.txt and calls it. The whole of CI took 5 min 49 s on 8 cores, in a clean clone with
+an empty HOME. One bench at one corner
 runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`.
 
 ## Layout of the tree
