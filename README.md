@@ -155,9 +155,9 @@ on signoff/pending.
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
 `make test` is the test command; .ci/run installs what the flow uses, sets up a virtual environment
-from requirements.txt and calls it. The whole of CI took 5 min 49 s on 8 cores, in a clean clone with
-an empty HOME. One bench at one corner
-runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`.
+from requirements.txt and calls it. The whole of CI took 5 min 49 s on 8 cores, in a clean clone
+with an empty HOME. One bench at one corner runs with
+`signoff sim signoff/mahlok.toml BENCH --corner tt`.
 
 ## Layout of the tree
 
