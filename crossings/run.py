@@ -195,35 +195,23 @@ def row_statuses(report, configuration):
 
 
 def read_results(report, values, configuration):
-    """Each kept row's figure and verdict at each crossing."""
+    """Each kept row's figures at each crossing, and signoff's verdict on the row."""
     statuses = row_statuses(report, configuration)
     results = {}
     for row in configuration["spec"]:
-        passed, words = statuses[row["name"]]
-        outside = False
         for corner in configuration["corner"]:
             found = values.get((row["name"], corner["name"]), [])
-            if not found:
-                cell = {"text": "no figure", "met": False, "netlists": set()}
-            else:
-                met = all(within(value, row) for value, _ in found)
-                cell = {"text": ", ".join(format_number(value) for value, _ in found), "met": met,
-                        "netlists": {netlist for _, netlist in found}}
-            outside = outside or not cell["met"]
-            results[(row["name"], corner["name"])] = cell
-        if passed and outside:
-            raise RunError(f"row {row['name']} passed in report.json, but values.csv has a figure "
-                           "missing or outside its limits")
+            results[(row["name"], corner["name"])] = {
+                "text": ", ".join(format_number(value) for value, _ in found) or "no figure",
+                "netlists": {netlist for _, netlist in found},
+            }
+        passed, words = statuses[row["name"]]
         results[row["name"]] = {"met": passed, "words": words}
     return results
 
 
 def format_number(value):
     return f"{value:.4g}"
-
-
-def within(value, row):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def limit_text(row):
@@ -287,16 +275,16 @@ def write_report(configuration, results, skipped, verdict):
         "",
         f"Signoff tags the figures {', '.join(netlists) or 'with no netlist'} and ended with SIGNOFF {verdict}. "
         f"{drawn_text(configuration)}",
-        "A figure outside its row's limits is marked missed, and a run that printed no figure reads",
-        "no figure. The verdict is signoff's, on the row over every crossing.",
+        "Each figure is given as signoff recorded it, and a run that recorded none reads no figure.",
+        "The verdict is signoff's, on the row over every crossing, and for a missed row the list below",
+        "gives signoff's own words, which name the crossing.",
         "",
     ]
     table = []
     for row in configuration["spec"]:
         line = [row["name"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row)]
         for corner in corners:
-            cell = results[(row["name"], corner)]
-            line.append(cell["text"] if cell["met"] else f"{cell['text']} missed")
+            line.append(results[(row["name"], corner)]["text"])
         line.append("met" if results[row["name"]]["met"] else "missed")
         table.append(line)
     lines += rst_table(["row", "limit"] + corners + ["verdict"], table)
