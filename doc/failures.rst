@@ -78,15 +78,17 @@ Common mode off vcmref under mismatch
 -------------------------------------
 
 Over 40 samples at fast_hot (``signoff sim signoff/mahlok.toml wakeup --corner fast_hot --samples
-40``) the enabled output common mode lay 18.1 mV from vcmref on average and 28.4 mV at worst. At tt
-the CMFB error amplifier ran 13.0 uA against 11.0 uA. The first-stage loads had to carry the pair
+40``) the enabled output common mode lay 18.1 mV from vcmref on average and 28.4 mV at worst. An
+operating-point run of the whole front end on the schematic at tt (a deck outside the tree, which
+printed the device currents) showed the CMFB error amplifier at 13.0 uA against 11.0 uA. The first-stage loads had to carry the pair
 current less the fixed nb load, 3.6 times the diode's current, while they were 3.4 times its
 width, and the nb load current follows the reference diode while the tails follow pb. The error
 amplifier made up the difference with an input offset.
 
 Fix: the CMFB tail is half the OTA tail, the cmg loads are exactly twice the CMFB diode, and each
 diode has beside it a replica of half the nb load, so that balance holds for any nb current. The
-nominal error fell to 0.25 mV at tt and at most 4.7 mV at the four corners (schematic, op point).
+same operating-point run on the schematic gave 0.25 mV at tt and at most 4.7 mV over the four
+corners, and the wakeup bench gave 0.25 mV at tt and 4.7 mV at fast_hot.
 
 Output headroom under mismatch at fast_hot
 ------------------------------------------
