@@ -3,7 +3,7 @@ BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating trim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all test pytest gds rules plot-layout crossings signoff clean $(BENCHES:%=tt-%)
+.PHONY: all test pytest gds rules plot-layout plots model-records characteristics crossings signoff clean $(BENCHES:%=tt-%)
 
 # WHOLE FRONT END AT TT
 all: gds
@@ -12,7 +12,7 @@ all: gds
 
 $(BENCHES:%=tt-%): tt-%:
 	@mkdir -p build/tt
-	signoff sim $(CONFIG) $* --corner tt --out build/tt/$* -j 1 > build/tt/$*.log 2>&1 || { cat build/tt/$*.log; exit 1; }
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/tt/$* -j 1 > build/tt/$*.log 2>&1 || { cat build/tt/$*.log; exit 1; }
 
 # DRAWN CORE
 gds:
@@ -24,6 +24,29 @@ rules: gds
 
 plot-layout: gds
 	$(PYTHON_EXE) layout/plot_core.py build/gds/mahlok_core.gds doc/mahlok_core.png
+
+# DATASHEET PLOTS, OUTSIDE CI
+plots: gds plot-layout
+	$(PYTHON) doc/plots.py
+
+# MODEL RECORDS, OUTSIDE CI
+# A failed sample does not stop the target: the records list it.
+RECORD_MODEL := signoff sim $(CONFIG) model --corner tt --samples 40
+RECORD_HOT := signoff sim $(CONFIG) model --corner tt --at temp=125 --samples 0
+RECORD_TRIM := signoff sim $(CONFIG) trim --corner tt --samples 40
+
+model-records: gds
+	@rm -rf build/records && mkdir -p build/records
+	-$(RECORD_MODEL) --out build/records/model -j 4 > build/records/model.log 2>&1
+	-$(RECORD_HOT) --out build/records/hot -j 1 > build/records/hot.log 2>&1
+	-$(RECORD_TRIM) --out build/records/trim -j 4 > build/records/trim.log 2>&1
+	$(PYTHON) -m mahlok.records --model build/records/model/spec/model --hot build/records/hot/spec/model \
+	  --trim build/records/trim/spec/trim --model-command "$(RECORD_MODEL)" --hot-command "$(RECORD_HOT)" \
+	  --trim-command "$(RECORD_TRIM)" --out doc
+
+# CHARACTERISTICS TABLE OF THE DATASHEET, FROM THE LAST make signoff
+characteristics:
+	$(PYTHON) doc/characteristics.py build/signoff doc/datasheet.rst
 
 # RANGE CROSSINGS, OUTSIDE CI
 crossings:

@@ -34,9 +34,12 @@ Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
+set wr_singlescale
+set wr_vecnames
 save outp outn
 ac dec 100 10k 1g
 let zt = abs(v(outp)-v(outn))
+wrdata ac_zt.txt zt
 meas ac zt_low find zt at=10k
 let zt_corner = zt_low/sqrt(2)
 meas ac f3db when zt=zt_corner fall=1

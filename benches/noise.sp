@@ -35,7 +35,10 @@ Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(outp,outn) ipd dec 50 1k 10meg
+wrdata noise_spectrum.txt noise1.inoise_spectrum
 setplot noise2
 let in_na = inoise_total*1e9
 let out_uv = onoise_total*1e6

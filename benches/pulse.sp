@@ -34,8 +34,11 @@ Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
+set wr_singlescale
+set wr_vecnames
 save outp outn
 tran 0.5n 2u
+wrdata pulse.txt v(outp) v(outn)
 let vd = v(outp)-v(outn)
 meas tran vd_dark avg vd from=300n to=490n
 meas tran vd_lit avg vd from=1300n to=1490n

@@ -41,7 +41,9 @@ Rpd inp inn 10meg
 .ic v(outp)={vpre*vdd} v(outn)={vpre*vdd} v(inp)={vpre*vdd} v(inn)={vpre*vdd}
 
 .control
-save vdd outp outn xdut.vcmref xdut.pb
+set wr_singlescale
+set wr_vecnames
+save vdd outp outn en xdut.vcmref xdut.pb
 
 * REFERENCE: THE ENABLED OPERATING POINT
 alterparam enop=1
@@ -66,6 +68,7 @@ foreach preset 1 0
   alterparam vpre=$preset
   reset
   tran 0.5n 3.02u 0 1n
+  wrdata wakeup_{$preset}.txt v(outp) v(outn) v(en)
   let edge = 20n
   let window = 3u
   let at_edge = time ge edge

@@ -160,3 +160,27 @@ whole layer reported nothing, because each wide shape shields itself in the seco
 
 Fix: the script checks the wide part against itself and against the rest of the layer, and the
 tests draw every spacing case on both sides of its limit.
+
+Model offset from the servo's gate leakage
+------------------------------------------
+
+The first OTA block run of the model bench closed the OTA at DC through 1 GOhm from each output to
+the opposite gate. Over 40 mismatch runs at tt the OTA's offset spread 1.39 mV (one sigma), where
+the whole front end spread 1.01 mV with its core extracted and 0.79 mV with its schematic core. The
+input pair's gate leakage, about 0.7 pA between the two gates, made 0.7 mV across 1 GOhm in sample 1.
+
+Fix: the servo resistors are 10 MOhm, still with 1 F to the drive, so the leakage makes about 7 uV
+and the AC load on the outputs stays below 0.1 uS. The same 40 runs then give 1.09 mV for the
+block's offset and 1.01 mV for the front end's.
+
+Block runs that stopped in ngspice
+----------------------------------
+
+Three of the model bench's block runs stopped before they gave a figure:
+
+- ``setplot noise1`` found no plot after four AC runs, because ngspice numbers its plots across all
+  analyses. The decks now take the spectrum with ``setplot previous`` after each ``noise``.
+- The DAC's noise run named the supply as its input source, which has no AC value, and its
+  operating point did not converge. A 1 V AC source on a noiseless 1 kOhm now serves as the input.
+- The front end's noise run gave no data because the deck saved only outp and outn. The deck saves
+  nothing by name, as benches/noise.sp does.

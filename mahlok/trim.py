@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -9,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from mahlok.trimsearch import search
+from mahlok.trimsearch import FULL_SCALE, NUMBER, OffsetsFile, trim_part
 
 ROOT = Path(__file__).resolve().parents[1]
-FULL_SCALE = 31
 TRIM_TEMP = 27.0
 SWEEP_TEMPS = np.arange(-40.0, 125.0 + 2.5, 5.0)
 BLOCK_SECONDS = 300  # ngspice time-out for one group of commands
@@ -30,7 +30,6 @@ BLOCKS = {  # subcircuit and its schematic, in include order
     "mahlok_bias": "spice/bias.spice",
     "mahlok_trimdac": "spice/trimdac.spice",
 }
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 DECK = """Mahlok trim bench, dark differential offset against trim code
 .include "{header}"
@@ -297,34 +296,78 @@ def measure():
         # SPAN AT THE CORNER
         ends = {code: bench.offset_mv(code) for code in (0, FULL_SCALE, -FULL_SCALE)}
 
-        # PRODUCTION TRIM
+        # PRODUCTION TRIM AND VERIFICATION
         bench.set_temperature(TRIM_TEMP)
-        result = search(bench.offset_mv, lo=-FULL_SCALE, hi=FULL_SCALE)
+        result, check = trim_part(bench.offset_mv)
 
         # TRIMMED OVER TEMPERATURE
         temps, offsets = bench.sweep_mv(result.code)
         session.close()
 
-    return ends, result, temps, offsets
+    return ends, result, check, temps, offsets
 
 
-def main():
+def listing(evaluations):
+    return ", ".join(f"{code} -> {offset:.3f} mV" for code, offset in evaluations)
+
+
+def bench_main():
     try:
-        ends, result, temps, offsets = measure()
+        ends, result, check, temps, offsets = measure()
     except (SimulationError, OSError, ValueError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
 
     worst = int(np.argmax(np.abs(offsets)))
-    print("# search at 27 C: " + ", ".join(f"{code} -> {offset:.3f} mV" for code, offset in result.evaluations))
+    print(f"# search at 27 C: {listing(result.evaluations)}")
+    print(f"# verification at 27 C: {listing(check.evaluations)}")
+    print(f"# nominal step {check.step:.3f} mV, step error {check.step_error:.3f} mV, residue limit {check.limit:.3f} mV")
     if not result.in_range:
         print(f"# trim out of range: code {result.code} leaves {result.offset:.3f} mV at 27 C")
+    if check.verdict != "pass":
+        print(f"# verification failed: {check.reason}")
     print(f"# worst trimmed offset at {temps[worst]:g} C")
     print(f"span_mv = {trim_span(ends):.4f}")
     print(f"trim_code = {result.code}")
     print(f"offset_mv = {abs(offsets[worst]):.4f}")
+    print(f"dark_mv = {check.dark:.4f}")
+    print(f"residue_mv = {check.residue:.4f}")
+    print(f"trim_verified = {int(check.verdict == 'pass')}")
     return 0
 
 
+def file_main(path):
+    """Production trim on offsets read from a file. Returns 0 for a part that passes, 1 for a part that fails
+    verification and 2 for input that can't be read."""
+    try:
+        result, check = trim_part(OffsetsFile(path))
+    except ValueError as failure:
+        print(f"trim: {failure}", file=sys.stderr)
+        return 2
+
+    print(f"# search: {listing(result.evaluations)}")
+    print(f"# verification: {listing(check.evaluations)}")
+    print(f"trim_code = {check.code}")
+    print(f"residue_mv = {check.residue:.4f}")
+    print(f"step_mv = {check.step:.4f}")
+    print(f"step_error_mv = {check.step_error:.4f}")
+    print(f"verdict = {check.verdict}")
+    if check.verdict != "pass":
+        print(f"reason = {check.reason}")
+        return 1
+    return 0
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m mahlok.trim",
+                                     description="Production trim. Without arguments, the signoff command bench.")
+    parser.add_argument("--offsets", metavar="FILE", type=Path,
+                        help="run the trim on a part's offsets, one 'code offset_mv' pair a line")
+    arguments = parser.parse_args(argv)
+    if arguments.offsets is not None:
+        return file_main(arguments.offsets)
+    return bench_main()
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

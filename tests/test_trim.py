@@ -5,7 +5,7 @@ import pytest
 
 from mahlok import trim
 from mahlok.trim import Bench, Session, SimulationError
-from mahlok.trimsearch import TrimResult
+from mahlok.trimsearch import TrimResult, Verification
 
 FAKE_NGSPICE = r"""
 import sys
@@ -239,29 +239,38 @@ def test_ngspice_bad_deck_raises(tmp_path):
 
 # COMMAND
 
-def run_main(monkeypatch, capsys, result):
+def run_main(monkeypatch, capsys, result, check):
     ends = {0: -1.0, 31: 53.0, -31: -56.0}
     offsets = np.linspace(-0.4, 0.2, 34)
-    monkeypatch.setattr(trim, "measure", lambda: (ends, result, trim.SWEEP_TEMPS, offsets))
+    monkeypatch.setattr(trim, "measure", lambda: (ends, result, check, trim.SWEEP_TEMPS, offsets))
     assert trim.main() == 0
     return capsys.readouterr().out.splitlines()
 
 
 def test_main_prints_figures(monkeypatch, capsys):
     result = TrimResult(1, 0.7, True, [(0, -1.0), (-31, -56.0), (31, 53.0), (1, 0.7)])
-    lines = run_main(monkeypatch, capsys, result)
+    check = Verification(1, -1.0, 0.7, 1.758, 0.04, "pass", "", [(0, -1.0), (1, 0.7), (2, 2.5)])
+    lines = run_main(monkeypatch, capsys, result, check)
 
     figures = [line for line in lines if not line.startswith("#")]
-    assert figures == ["span_mv = 54.0000", "trim_code = 1", "offset_mv = 0.4000"]
-    assert not any("out of range" in line for line in lines)
+    assert figures == ["span_mv = 54.0000", "trim_code = 1", "offset_mv = 0.4000",
+                       "dark_mv = -1.0000", "residue_mv = 0.7000", "trim_verified = 1"]
+    assert "# search at 27 C: 0 -> -1.000 mV, -31 -> -56.000 mV, 31 -> 53.000 mV, 1 -> 0.700 mV" in lines
+    assert "# verification at 27 C: 0 -> -1.000 mV, 1 -> 0.700 mV, 2 -> 2.500 mV" in lines
+    assert "# nominal step 1.758 mV, step error 0.040 mV, residue limit 0.919 mV" in lines
+    assert not any("out of range" in line or "failed" in line for line in lines)
 
 
 def test_main_notes_trim_out_of_range(monkeypatch, capsys):
     result = TrimResult(31, 4.0, False, [(0, 60.0), (-31, 115.0), (31, 4.0)])
-    lines = run_main(monkeypatch, capsys, result)
+    check = Verification(31, 60.0, 4.0, 1.79, 0.01, "fail", "code 31 is at full scale", [(30, 5.8), (31, 4.0)])
+    lines = run_main(monkeypatch, capsys, result, check)
 
     assert "# trim out of range: code 31 leaves 4.000 mV at 27 C" in lines
+    assert "# verification failed: code 31 is at full scale" in lines
     assert "trim_code = 31" in lines and "offset_mv = 0.4000" in lines
+    assert "dark_mv = 60.0000" in lines and "residue_mv = 4.0000" in lines
+    assert "trim_verified = 0" in lines
 
 
 def test_main_fails_without_settings(monkeypatch, capsys):

@@ -48,10 +48,10 @@ def test_evaluations_in_order_and_unique():
     assert all(offset == pytest.approx(7.3 - 1.02 * code) for code, offset in result.evaluations)
 
 
-def test_zero_dark_offset():
+def test_zero_dark_offset_still_measures_the_ends():
     result = search(lambda code: 0.0 if code == 0 else 3.0 - code)
 
-    assert result == TrimResult(0, 0.0, True, [(0, 0.0)])
+    assert result == TrimResult(0, 0.0, True, [(0, 0.0), (-31, 34.0), (31, -28.0)])
 
 
 # NON-LINEAR CURVE

@@ -1,0 +1,311 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/mahlok.toml"
+OUT = Path("build/plots")
+DOC = Path("doc")
+VIEW = "extracted core"
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+NOISE_TEMPS = ("27.0", "125.0")
+SAMPLES = 40
+SIZE = (8.0, 5.0)  # inches at 100 dpi
+DPI = 100
+MAX_BYTES = 150 * 1024
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+# SIGNOFF RUNS
+
+def command(bench, corners, samples=0, at=None):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+    if at:
+        words += ["--at", at]
+    return words + ["--samples", str(samples), "--out", str(OUT / bench), "-j", "1"]
+
+
+def simulate(words):
+    bench = words[3]
+    log = OUT / f"{bench}.log"
+    print(" ".join(words), flush=True)
+    with open(log, "w") as stream:
+        status = subprocess.run(words, stdout=stream, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        tail = "\n".join(text.splitlines()[-8:])
+        raise PlotError(f"{bench}: signoff sim ended with exit code {status}; see {log}\n{tail}")
+    print(text.splitlines()[0] if text else f"{bench}: no output", flush=True)
+
+
+# signoff sim keeps each run in OUT/spec/BENCH/CORNER, with _sample_N or _temp_T appended.
+def run_folder(bench, name):
+    folder = OUT / bench / "spec" / bench / name
+    if not folder.is_dir():
+        raise PlotError(f"{bench}: signoff sim left no run folder {folder}")
+    return folder
+
+
+# READING
+
+def read_table(path, names=None, columns=2):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    first = 1
+    if names:
+        header = lines[0].split() if lines else []
+        if header != list(names):
+            raise PlotError(f"{path}: header {header} is not {list(names)}")
+        lines, first, columns = lines[1:], 2, len(names)
+
+    rows = []
+    for number, line in enumerate(lines, first):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise PlotError(f"{path}:{number}: cannot read {columns} numbers from {line.strip()!r}")
+        rows.append([float(word) for word in words])
+    if len(rows) < 2:
+        raise PlotError(f"{path}: {len(rows)} rows of data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: a value is not finite")
+    return data.T
+
+
+def require_span(path, scale, start, stop):
+    if not (np.isclose(scale[0], start, rtol=1e-3) and np.isclose(scale[-1], stop, rtol=1e-3)):
+        raise PlotError(f"{path}: runs from {scale[0]:g} to {scale[-1]:g}, not {start:g} to {stop:g}")
+
+
+def printed(path, name):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text())
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise PlotError(f"{path}: expected one line '{name} = number', found {found}")
+    return float(found[0])
+
+
+def dark_offset(path):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    text = path.read_text()
+    if re.search(r"(?m)^dark_mv\s*=", text):
+        return printed(path, "dark_mv")
+
+    # A trim bench that does not print dark_mv gives the dark offset as the first step of its search.
+    search = re.search(rf"(?m)^# search at 27 C: 0 -> ({NUMBER}) mV", text)
+    if not search:
+        raise PlotError(f"{path}: neither 'dark_mv = number' nor '# search at 27 C: 0 -> ... mV'")
+    return float(search.group(1))
+
+
+# FIGURES
+
+def figure(columns=1, sharey=False, left=0.1):
+    plot, axes = plt.subplots(1, columns, figsize=SIZE, dpi=DPI, sharey=sharey, squeeze=False)
+    plot.subplots_adjust(left=left, right=0.97, top=0.9, bottom=0.19, wspace=0.08 if sharey else 0.2)
+    return plot, list(axes[0])
+
+
+def save(plot, words, name):
+    plot.text(0.01, 0.015, f"{VIEW.capitalize()}, {words[3]} bench: {' '.join(words)}", fontsize=7, color="0.3")
+    path = DOC / name
+    plot.savefig(path, dpi=DPI)
+    plt.close(plot)
+    size = path.stat().st_size
+    if size > MAX_BYTES:
+        raise PlotError(f"{path} is {size // 1024} kB, over {MAX_BYTES // 1024} kB")
+    print(f"{path}: {size // 1024} kB", flush=True)
+
+
+# PLOTS
+
+def plot_transimpedance(words):
+    plot, (axes,) = figure()
+    for corner in CORNERS:
+        folder = run_folder("ac", corner)
+        path = folder / "ac_zt.txt"
+        frequency, zt = read_table(path, ["frequency", "zt"])
+        require_span(path, frequency, 1e4, 1e9)
+        bandwidth = printed(folder / "run.log", "bw_mhz")
+        axes.semilogx(frequency, 20 * np.log10(zt), label=f"{corner}, -3 dB at {bandwidth:.1f} MHz")
+
+    axes.axvline(10e6, color="0.4", linestyle="--", linewidth=1, label="10 MHz")
+    axes.set_xlim(1e4, 1e9)
+    axes.set_ylim(40, 90)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|v(outp) - v(outn)| per A (dBOhm)")
+    axes.set_title("Differential transimpedance, 0.5 pF per output")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left", fontsize=9)
+    save(plot, words, "plot_transimpedance.png")
+
+
+def plot_pulse(words):
+    folder = run_folder("pulse", "tt")
+    path = folder / "pulse.txt"
+    time, outp, outn = read_table(path, ["time", "v(outp)", "v(outn)"])
+    require_span(path, time, 0, 2e-6)
+    transimpedance = printed(folder / "run.log", "zt_kohm")
+
+    plot, (axes,) = figure()
+    axes.plot(time * 1e9, outp, label="outp")
+    axes.plot(time * 1e9, outn, label="outn")
+    axes.plot(time * 1e9, outp - outn, color="black", label=f"outp - outn, {transimpedance:.2f} kOhm")
+    axes.axvspan(500, 1501, color="0.9", label="20 uA photodiode pulse")
+    axes.set_xlim(0, 2000)
+    axes.set_ylim(-0.05, 0.7)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_title("Pulse response at tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper center", ncol=2, fontsize=9)
+    save(plot, words, "plot_pulse.png")
+
+
+def plot_wakeup(words):
+    folder = run_folder("wakeup", "slow_cold")
+    plot, panels = figure(2, sharey=True)
+    for axes, preset, rail, figure_name in zip(panels, ("1", "0"), ("VDD", "ground"), ("settle_high_ns", "settle_low_ns")):
+        path = folder / f"wakeup_{preset}.txt"
+        time, outp, outn, enable = read_table(path, ["time", "v(outp)", "v(outn)", "v(en)"])
+        require_span(path, time, 0, 3.02e-6)
+        rising = np.flatnonzero(enable > enable.max() / 2)
+        if len(rising) == 0 or rising[0] == 0:
+            raise PlotError(f"{path}: en has no rising edge")
+        edge = time[rising[0]] * 1e9
+        settle = printed(folder / "run.log", figure_name)
+
+        axes.plot(time * 1e9, outp, label="outp")
+        axes.plot(time * 1e9, outn, linestyle="--", label="outn")
+        axes.axvline(edge, color="0.4", linestyle=":", label="en rises")
+        axes.axvline(edge + 1000, color="red", linestyle=":", linewidth=1, label="1 us after en")
+        axes.set_xlim(0, 1100)
+        axes.set_xlabel("time (ns)")
+        axes.set_title(f"Preset to {rail}, settled to 5 mV in {settle:.0f} ns", fontsize=10)
+        axes.grid(True, alpha=0.3)
+        axes.legend(loc="upper right", fontsize=8)
+
+    panels[0].set_ylabel("voltage (V)")
+    plot.suptitle("Wake-up from either rail at slow_cold")
+    save(plot, words, "plot_wakeup.png")
+
+
+def plot_loopbreak(words):
+    plot, panels = figure(2)
+    for axes, corner in zip(panels, ("tt", "slow_cold")):
+        folder = run_folder("loopbreak", corner)
+        top = 0.0
+        for copy, label, colour in (("fitted", "with anti-lockup", "tab:blue"), ("bare", "without anti-lockup", "tab:orange")):
+            for direction, style in (("up", "-"), ("down", "--")):
+                vt, vf = read_table(folder / f"{copy}_{direction}.txt")
+                top = max(top, vt.max())
+                axes.plot(vt, vf, color=colour, linestyle=style, label=f"{label}, {direction}")
+        axes.plot([0, top], [0, top], color="0.5", linewidth=1, label="unity")
+        axes.set_xlim(0, top)
+        axes.set_ylim(0, top * 1.04)
+        axes.set_xlabel("test voltage at the gates (V)")
+        axes.set_title(f"{corner}, VDD = {top:.2f} V", fontsize=10)
+        axes.grid(True, alpha=0.3)
+        axes.legend(loc="upper left", fontsize=7)
+
+    panels[0].set_ylabel("returned voltage at the summing nodes (V)")
+    plot.suptitle("Common-mode loop broken at the input-pair gates")
+    save(plot, words, "plot_loopbreak.png")
+
+
+def plot_noise(words):
+    plot, (axes,) = figure(left=0.13)
+    for temp in NOISE_TEMPS:
+        folder = run_folder("noise", f"tt_temp_{temp}")
+        path = folder / "noise_spectrum.txt"
+        frequency, density = read_table(path, ["frequency", "noise1.inoise_spectrum"])
+        require_span(path, frequency, 1e3, 1e7)
+        total = printed(folder / "run.log", "in_rms_na")
+        axes.loglog(frequency, density, label=f"{float(temp):.0f} C, {total:.2f} nA rms from 1 kHz to 10 MHz")
+
+    axes.set_xlim(1e3, 1e7)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(r"input-referred noise (A/$\sqrt{\mathrm{Hz}}$)")
+    axes.set_title("Input-referred noise density at tt, trim at full scale")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="upper right", fontsize=9)
+    save(plot, words, "plot_noise.png")
+
+
+def plot_trim(words):
+    folders = list((OUT / "trim/spec/trim").glob("tt_sample_*"))
+    if len(folders) != SAMPLES:
+        raise PlotError(f"trim: {len(folders)} sample folders, not {SAMPLES}")
+    before, after = [], []
+    for sample in range(1, SAMPLES + 1):
+        log = run_folder("trim", f"tt_sample_{sample}") / "command.log"
+        before.append(dark_offset(log))
+        after.append(printed(log, "offset_mv"))
+
+    samples = np.arange(1, SAMPLES + 1)
+    plot, (axes,) = figure()
+    axes.vlines(samples, before, after, color="0.75", linewidth=1)
+    axes.plot(samples, before, "o", label="before trim: code 0 at 27 C")
+    axes.plot(samples, after, "s", label="after trim: largest magnitude from -40 to 125 C")
+    axes.axhline(3, color="red", linestyle=":", linewidth=1, label="3 mV")
+    axes.axhline(0, color="0.4", linewidth=0.8)
+    axes.set_xlim(0, SAMPLES + 1)
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("dark differential output offset (mV)")
+    axes.set_title(f"Dark offset before and after trim, {SAMPLES} mismatch samples at tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="best", fontsize=9)
+    save(plot, words, "plot_trim.png")
+
+
+def main():
+    runs = {
+        "ac": command("ac", CORNERS),
+        "pulse": command("pulse", ["tt"]),
+        "wakeup": command("wakeup", ["slow_cold"]),
+        "loopbreak": command("loopbreak", ["tt", "slow_cold"]),
+        "noise": command("noise", ["tt"], at="temp=27,125"),
+        "trim": command("trim", ["tt"], samples=SAMPLES),
+    }
+    drawings = {
+        "ac": plot_transimpedance,
+        "pulse": plot_pulse,
+        "wakeup": plot_wakeup,
+        "loopbreak": plot_loopbreak,
+        "noise": plot_noise,
+        "trim": plot_trim,
+    }
+
+    try:
+        OUT.mkdir(parents=True, exist_ok=True)
+        for words in runs.values():
+            simulate(words)
+        for bench, draw in drawings.items():
+            draw(runs[bench])
+    except (PlotError, OSError) as failure:
+        print(f"plots: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    os.chdir(ROOT)
+    sys.exit(main())

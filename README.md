@@ -7,72 +7,27 @@ current into a differential output of 10 kOhm, with at least 10 MHz of bandwidth
 power-down to a settled output within 1 us, and its common-mode loop has exactly one DC state,
 which the loop-break sweep shows at every corner.
 
-## Block diagram
+The datasheet, doc/datasheet.rst, holds the block diagram, the pins, the operating conditions, the
+table of electrical characteristics over the corners and mismatch runs, the Python model, the
+production trim and the typical curves.
 
-```
-            trim[5:0]                     en   ibias
-               |                           |     |
-          +----v-----+               +-----v-----v------+
-  inp o---+ trimdac  +               |       bias       +--- pb nb vcmref vb2
-  inn o---+          |               +------------------+
-    |     +----------+
-    |   +------------------------------- mahlok_core (drawn) --------------------+
-    +---+ sp,sn --[feedback: Rf || Cf]------------------------------+ outp,outn  +---o outp, outn
-    +---+ gp,gn --[ota: PMOS pair, NMOS loads | NMOS CS, Rz+Cc]------+            |
-        |            ^ tail,o1p,o1n              ^ cmg                |            |
-        |       [antilock: PMOS pair, gate vb2]  |                    |            |
-        |                                     cmo +--[cmfb: Rs||Cs sense, PMOS error amp vs vcmref]
-        +------------------------------------------------------------------------+
-```
-
-The product top `mahlok` (spice/mahlok.spice) ties gp to sp, gn to sn and cmo to cmg. The core
-`mahlok_core` (spice/mahlok_core.spice) keeps those pairs apart as pins, so that the benches can
-break the common-mode loop at the input-pair gates and probe both loops. The core is drawn by
-layout/mahlok_core.py and every bench that instantiates it runs on its extracted netlist. The bias
-block and the trim DAC stay schematic. The six leaf cells are one file each:
-
-| cell | file | function |
-|---|---|---|
-| mahlok_ota | spice/ota.spice | PMOS input pair, NMOS first-stage loads (88% on the CMFB control, 12% on nb), NMOS second stage with PMOS loads, Miller Cc with Rz |
-| mahlok_feedback | spice/feedback.spice | Rf of 5 kOhm with Cf of 1.5 pF on each side |
-| mahlok_cmfb | spice/cmfb.spice | resistive output sense with cap bypass, PMOS-input error amplifier against vcmref, diode loads at half the cmg load with an nb replica |
-| mahlok_antilock | spice/antilock.spice | PMOS pair across the input pair, gates on vb2 |
-| mahlok_bias | spice/bias.spice | ibias diode, pb and nb mirrors, vcmref at 1/3 of VDD, vb2 as VDD less a PMOS diode, en inverter, power-down switches |
-| mahlok_trimdac | spice/trimdac.spice | signed 6-bit current DAC at the inputs, sign-magnitude with trim5 the sign, 31 unit sources of 0.18 uA at tt |
-
-## Ports
-
-| pin | direction | description |
-|---|---|---|
-| inp, inn | in | summing nodes, photodiode across them |
-| outp, outn | out | differential output, common mode at vcmref (1/3 of VDD), 0.5 pF load each |
-| ibias | in | 10 uA reference current from the bench's own supply, kept flowing in power-down |
-| en | in | enable, active high |
-| trim0 to trim5 | in | trim code, sign-magnitude, trim5 high steers the DAC current into inn |
-| vdd, vss | supply | 1.08 to 1.32 V |
-
-## Layout
-
-The core (OTA, feedback network, CMFB and anti-lockup pair) is one flat cell of 20,783 um2, drawn
-from the kit's PCells by layout/mahlok_core.py. The input pair and the anti-lockup halves share one
-n-well on the tail, M1 and M2 common-centroid in two rows (ABBA over BAAB) with the anti-lockup
-halves and a dummy at each row end. The drivers are interdigitated ABAB, the first-stage loads and
-CMFB diodes share one NMOS row, the resistor pairs lie side by side with dummy ends, and the MIM
-pairs are mirrored about the vertical axis. Every well has tie strips along both long sides.
+The product top `mahlok` (spice/mahlok.spice) instantiates the bias block, the trim DAC and the core
+`mahlok_core` (spice/mahlok_core.spice), whose four children are one file each: the OTA
+(spice/ota.spice), the feedback network (spice/feedback.spice), the CMFB (spice/cmfb.spice) and the
+anti-lockup pair (spice/antilock.spice). The core is drawn by layout/mahlok_core.py as one flat cell
+of 20,783 um2, and every bench that instantiates it runs on its extracted netlist. The bias block
+(spice/bias.spice) and the trim DAC (spice/trimdac.spice) stay schematic.
 
 ![drawn core](doc/mahlok_core.png)
-
-The picture is written by layout/plot_core.py (`make plot-layout`) from the GDS that `make gds`
-builds. The GDS is never committed.
 
 ## Results
 
 Figures come from `signoff run` on signoff/mahlok.toml and signoff/core.toml. The view column
 says where each comes from: "extracted" rows run the whole front end with the core's extracted
 netlist and the bias block and trim DAC as schematic; "schematic" rows come from the operating
-bench, which wires the core's schematic itself to reach its inner devices. No figure comes from the
-model yet. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V,
-125 C), fast_hot (ff, 1.32 V, 125 C). A dash marks a corner at which the row is not judged.
+bench, which wires the core's schematic itself to reach its inner devices, and "model" rows come
+from the Python model with its parameters from block runs at the corner. Corners: tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C), fast_hot (ff, 1.32 V, 125 C). A dash marks a corner at which the row is not judged.
 
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +49,7 @@ model yet. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (s
 | offset_trimmed | at most 3 mV | extracted | 0.55, worst of 40 samples | – | – | – | met |
 | supply_active | at most 1.2 mA | extracted | 0.693 | – | – | – | met |
 | supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 0.758 | met |
-| model_bandwidth | at most 10 % | model | – | – | – | – | not built, pending |
+| model_bandwidth | at most 10 % | model | 0.26 | 0.06 | 0.02 | 0.59 | met |
 
 The project adds its own rows in signoff/mahlok.toml for the cases of its design review
 (doc/design_review.rst), and holds the rows where matching matters over 40 fixed-seed samples at
@@ -115,6 +70,8 @@ the corners where they are worst:
 | crossings_mismatch | exactly 1, 40 samples | extracted | – | 1 | – | 1 | met |
 | rail_crossings_mismatch | 0, 40 samples | extracted | – | 0 | – | 0 | met |
 | wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 215 | – | – | met |
+| trim_verified | 1, 40 samples | extracted | 1 | – | – | – | met |
+| model_transimpedance | 7.5 to 12.5 kOhm | model | 9.92 | 10.8 | 11.1 | 9.09 | met |
 
 The drawn core has zero errors in the kit's DRC deck and matches its schematic in LVS
 (signoff/core.toml). The project's own rule script (layout/rules.py) measures LU.b at every point of
@@ -125,9 +82,7 @@ The short benches were also run once, outside CI, at six crossings of the ranges
 fast passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at
 1.32 V). doc/crossings.rst holds every figure, written by `make crossings`.
 
-The verdict of signoff/mahlok.toml is SIGNOFF OPEN: everything not built yet stands in
-signoff/pending, which `make test` prints. That list holds the Python model and its bandwidth row,
-the model fault and the datasheet. signoff/core.toml ends in SIGNOFF PASS.
+Both configurations end in SIGNOFF PASS, and signoff/pending, which `make test` prints, is empty.
 
 ## Faults
 
@@ -135,13 +90,15 @@ the model fault and the datasheet. signoff/core.toml ends in SIGNOFF PASS.
 |---|---|---|---|
 | vb2_switch_on_vb2_loopbreak | signoff/mahlok.toml | the vb2 generator's enable switch has its drain on vb2, so vb2 sits at VDD (tests/faults/vb2_switch_on_vb2.patch) | rail_crossings |
 | vb2_switch_on_vb2_wakeup | signoff/mahlok.toml | the same patch | wakeup |
+| rf_at_half_length | signoff/mahlok.toml | both feedback resistors written and drawn at 19.15 um for 38.3 um (tests/faults/rf_at_half_length.patch), the GDS rebuilt by `make gds` | model_transimpedance |
 | input_pair_gated_from_one_side | signoff/core.toml | input device M2 gated from gp in the layout script (tests/faults/input_pair_gated_from_one_side.patch), the GDS rebuilt by `make gds` | lvs |
 
 ## Use
 
 The flow needs ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT, KLayout's Python module in
-$PYTHON_EXE (for the layout script and its picture), Python 3.11 with numpy, pytest and the
-klayout package (for the rule script), and `signoff`, the project's sign-off tool. Only a last
+$PYTHON_EXE (for the layout script and its picture), Python 3.11 with the packages of
+requirements.txt (numpy, pytest, the klayout package for the rule script, matplotlib for the
+plots), and `signoff`, the project's sign-off tool. Only a last
 line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item is
 on signoff/pending.
 
@@ -151,10 +108,15 @@ on signoff/pending.
 | `make gds` | draws the core into build/gds/mahlok_core.gds |
 | `make rules` | runs the project's own LU.b and wide-line spacing checks on that GDS |
 | `make plot-layout` | writes doc/mahlok_core.png from the GDS |
+| `make plots` | runs the benches through `signoff sim` and writes the datasheet's plots, doc/plot_*.png (outside CI, about 5 minutes) |
+| `make model-records` | runs the model bench and the trim bench over 40 mismatch samples and writes doc/model_records.rst with its plots (outside CI, about 5 minutes) |
+| `make characteristics` | writes the datasheet's characteristics tables from the results of the last `make signoff` |
+| `python3 -m mahlok.trim --offsets FILE` | runs the production trim on a part's measured offsets, one `code offset_mv` pair a line; exit 0 pass, 1 fail, 2 unreadable |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI, a few minutes) |
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
-`make test` is the test command; .ci/run installs what the flow uses, sets up a virtual environment
+The targets that draw plots need matplotlib, so run them with the virtual environment that
+.ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command; .ci/run installs what the flow uses, sets up a virtual environment
 from requirements.txt and calls it. The whole of CI took 5 min 49 s on 8 cores, in a clean clone
 with an empty HOME. One bench at one corner runs with
 `signoff sim signoff/mahlok.toml BENCH --corner tt`.
@@ -165,9 +127,9 @@ with an empty HOME. One bench at one corner runs with
 |---|---|
 | spice/ | the six leaf cells, mahlok_core and mahlok |
 | benches/ | ngspice decks: pulse, dc, ac, loopbreak, stb, wakeup, noise, supply, operating |
-| mahlok/ | loop-break analyser, Tian loop-gain analysis, trim search and the trim command bench |
+| mahlok/ | loop-break analyser, Tian loop-gain analysis, production trim (search, verification, offsets-file reader) and the trim command bench, the Python model, its block runs and command bench, and the model records |
 | layout/ | the core's layout script, its picture script and the project's own rule script |
 | crossings/ | the runs at the crossings of the ranges |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the copied specification limits and the pending list |
-| doc/ | design review, design failures, crossing runs and the layout picture |
+| doc/ | datasheet with its plots and their scripts, model records, design review, design failures, crossing runs and the layout picture |
