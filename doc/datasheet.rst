@@ -429,8 +429,9 @@ through 10 MOhm and 1 F (ota.sp), the feedback network alone (feedback.sp) and t
 its bias at every code (dac.sp). The blocks are schematics, so the model leaves out the drawn
 core's wiring. The bench then runs the whole front end with the extracted core at the same corner
 (front_end.sp) and prints the model's figures beside it. The parameters it used are printed at the
-top of the bench's log (build/signoff/mahlok/spec/model/CORNER/command.log). The model's bandwidth
-agrees with the transistors' to within 1% at every corner, against the specification's 10%.
+top of the bench's log (build/signoff/mahlok/spec/model/CORNER/command.log). In ``make signoff`` the
+model's bandwidth agrees with the transistors' to within 0.6% at every corner (worst at fast_hot),
+against the specification's 10%.
 
 Records too long for CI come from the model: the trimmed offset of 20,000 model parts drawn from
 the spread of the 40 mismatch runs, and the noise spectrum. ``make model-records`` writes them to
@@ -439,8 +440,9 @@ doc/model_records.rst with its two plots.
 Production trim
 ---------------
 
-The DAC's step is 0.88 mV of output offset at tt (0.18 uA a unit), and the smaller full-scale side
-is at least 24.6 mV at every corner. A positive code raises outp-outn. The trim flow
+The DAC's step is 0.88 mV of output offset at tt (0.18 uA a unit, from the model bench's DAC block
+run in ``make signoff``), and the smaller full-scale side is at least 24.6 mV at every corner (trim
+bench, extracted core, same run). A positive code raises outp-outn. The trim flow
 (mahlok/trim.py) measures the dark offset at code 0 and at both full-scale codes, picks the code by
 linear interpolation and steps to the neighbour while the offset falls, and then verifies the part.
 Verification measures the picked code and its neighbours again. It fails the part when the residue

@@ -117,7 +117,7 @@ on signoff/pending.
 
 The targets that draw plots need matplotlib, so run them with the virtual environment that
 .ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command; .ci/run installs what the flow uses, sets up a virtual environment
-from requirements.txt and calls it. The whole of CI took 5 min 49 s on 8 cores, in a clean clone
+from requirements.txt and calls it. The whole of CI took 6 min 37 s on 8 cores, in a clean clone
 with an empty HOME. One bench at one corner runs with
 `signoff sim signoff/mahlok.toml BENCH --corner tt`.
 
