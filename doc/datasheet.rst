@@ -5,9 +5,10 @@ Mahlok is a fully differential transimpedance front end for pulsed optical encod
 photoelectric sensors, on IHP SG13G2 with the sg13_lv MOS devices. A photodiode sits across its two
 inputs and a two-stage Miller OTA, with a 5 kOhm rppd resistor and a 1.5 pF MIM capacitor in the
 feedback path of each side, turns the photodiode current into a differential voltage of 10 kOhm. The
-bandwidth is at least 10 MHz with 0.5 pF on each output, the outputs settle within 1 us of enable
-from either rail, and the common-mode loop has exactly one DC state, which a loop-break sweep shows
-at every corner. A signed 6-bit current DAC at the inputs trims the output offset in production.
+specification asks for at least 10 MHz with 0.5 pF on each output, outputs settled within 1 us of
+enable from either rail, and a common-mode loop with exactly one DC state. The characteristics
+table below gives the figures that the sign-off run measured for each of these on the extracted
+core. A signed 6-bit current DAC at the inputs trims the output offset in production.
 
 Block diagram
 -------------
@@ -31,7 +32,7 @@ Block diagram
 The product top ``mahlok`` ties gp to sp, gn to sn and cmo to cmg. The core keeps these pairs apart
 as pins, so that the benches can break the common-mode loop at the input-pair gates and probe both
 loops. The core (OTA, feedback network, CMFB and anti-lockup pair) is drawn as one flat cell of
-20,783 um2. The bias block and the trim DAC are schematic.
+20,783 um2 (mahlok_core.area_um2 in ``signoff run signoff/core.toml``, from the GDS of ``make gds``). The bias block and the trim DAC are schematic.
 
 The output common mode is held at a third of VDD by the CMFB, and the input common mode follows it
 through Rf. The anti-lockup pair shares the input pair's tail and conducts only when the input
@@ -458,7 +459,7 @@ example parts.
 Layout
 ------
 
-The core (OTA, feedback network, CMFB and anti-lockup pair) is one flat cell of 20,783 um2, drawn
+The core (OTA, feedback network, CMFB and anti-lockup pair) is one flat cell of 20,783 um2 (as above), drawn
 from the kit's PCells by layout/mahlok_core.py. The input pair and the anti-lockup halves share one
 n-well on the tail, M1 and M2 common-centroid in two rows (ABBA over BAAB) with the anti-lockup
 halves and a dummy at each row end. The drivers are interdigitated ABAB, the first-stage loads and

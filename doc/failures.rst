@@ -165,13 +165,27 @@ Model offset from the servo's gate leakage
 ------------------------------------------
 
 The first OTA block run of the model bench closed the OTA at DC through 1 GOhm from each output to
-the opposite gate. Over 40 mismatch runs at tt the OTA's offset spread 1.39 mV (one sigma), where
-the whole front end spread 1.01 mV with its core extracted and 0.79 mV with its schematic core. The
-input pair's gate leakage, about 0.7 pA between the two gates, made 0.7 mV across 1 GOhm in sample 1.
+the opposite gate. In ``signoff sim signoff/mahlok.toml model --corner tt --samples 40`` the OTA
+block's offset (model, schematic blocks) spread 1.39 mV (one sigma), where the whole front end's dark
+offset in the same runs spread 1.01 mV with the core extracted, and 0.79 mV with the core's schematic
+(the same command with ``--schematic``). Run again with 10 MOhm, the block of sample 1 moved from
+2.35 to 1.65 mV: the input pair's gate leakage, about 0.7 pA between the two gates, had made
+0.7 mV across 1 GOhm.
 
 Fix: the servo resistors are 10 MOhm, still with 1 F to the drive, so the leakage makes about 7 uV
-and the AC load on the outputs stays below 0.1 uS. The same 40 runs then give 1.09 mV for the
-block's offset and 1.01 mV for the front end's.
+and the AC load on the outputs stays below 0.1 uS. The first command above, run again, gives
+1.09 mV for the block's offset and 1.01 mV for the extracted front end's.
+
+Model records paired by sample
+------------------------------
+
+The first model records set the model's trimmed offset of each mismatch sample beside the
+transistors' trimmed offset of the sample with the same number. The block runs and the front end
+share the seed but not the draws, because ngspice draws each device's mismatch in netlist order and
+the extracted core splits every device into its fingers, so the pairs meant nothing.
+
+Fix: mahlok/records.py compares the model and the transistors as populations (median, 99 %,
+99.9 % and largest of each), and doc/model_records.rst says why.
 
 Block runs that stopped in ngspice
 ----------------------------------

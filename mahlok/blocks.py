@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from mahlok.model import Network, Ota
-from mahlok.trim import BLOCKS, FULL_SCALE, NUMBER, SimulationError, code_bits, failures, parse_value
+from mahlok.trim import (BIT_SOURCES, BLOCKS, FULL_SCALE, NUMBER, SimulationError, bit_commands, failures,
+                         parse_value, schematic_includes)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK_SECONDS = 600  # ngspice time-out for one block deck
@@ -35,7 +36,6 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 """
 
-BITS = "\n".join([f"Vt{bit} ts{bit} 0 0" for bit in range(6)] + [f"Rt{bit} ts{bit} t{bit} 1k" for bit in range(6)])
 
 OTA_DECK = """Mahlok OTA open loop, block run
 {includes}
@@ -247,20 +247,8 @@ def includes(header, netlist, names):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise SimulationError(f"{path} does not exist")
-    defined = Path(netlist).read_text()
-    lines = [f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"']
-    for name in BLOCKS:
-        if name not in names or re.search(rf"^\s*\.subckt\s+{name}\s", defined, re.I | re.M):
-            continue
-        path = ROOT / BLOCKS[name]
-        if not path.is_file():
-            raise SimulationError(f"{path} does not exist")
-        lines.append(f'.include "{path}"')
-    return "\n".join(lines)
-
-
-def code_lines(code, vdd):
-    return [f"alter vt{bit} dc={vdd * level:g}" for bit, level in enumerate(code_bits(code))]
+    return "\n".join([f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
+                      *schematic_includes(netlist, names)])
 
 
 def code_name(code):
@@ -292,25 +280,25 @@ def dac_deck(header, netlist, vdd):
     codes = []
     for code in range(-FULL_SCALE, FULL_SCALE + 1):
         name = code_name(code)
-        codes += [*code_lines(code, vdd), "op", f"let ip_{name} = i(vmp)", f"let in_{name} = i(vmn)",
+        codes += [*bit_commands(code, vdd), "op", f"let ip_{name} = i(vmp)", f"let in_{name} = i(vmn)",
                   f"print ip_{name} in_{name}"]
     drift = []
     for temp in DRIFT_TEMPS:
         for code in (0, FULL_SCALE, -FULL_SCALE):
             name = f"{code_name(code)}_{temp_name(temp)}"
-            drift += [f"option temp={temp}", *code_lines(code, vdd), "op", f"let id_{name} = i(vmp)-i(vmn)",
+            drift += [f"option temp={temp}", *bit_commands(code, vdd), "op", f"let id_{name} = i(vmp)-i(vmn)",
                       f"print id_{name}"]
     return DAC_DECK.format(includes=includes(header, netlist, ("mahlok_bias", "mahlok_trimdac")), supply=SUPPLY,
-                           bits=BITS, codes="\n".join(codes), code_zero="\n".join(code_lines(0, vdd)),
-                           code_full="\n".join(code_lines(FULL_SCALE, vdd)), ac=AC_SWEEP, noise=NOISE_SWEEP,
+                           bits=BIT_SOURCES, codes="\n".join(codes), code_zero="\n".join(bit_commands(0, vdd)),
+                           code_full="\n".join(bit_commands(FULL_SCALE, vdd)), ac=AC_SWEEP, noise=NOISE_SWEEP,
                            drift="\n".join(drift))
 
 
 def front_end_deck(header, netlist, vdd):
     names = tuple(BLOCKS)
-    return FRONT_END_DECK.format(includes=includes(header, netlist, names), root=ROOT, supply=SUPPLY, bits=BITS,
-                                 code_full="\n".join(code_lines(FULL_SCALE, vdd)),
-                                 code_minus="\n".join(code_lines(-FULL_SCALE, vdd)), noise=NOISE_SWEEP)
+    return FRONT_END_DECK.format(includes=includes(header, netlist, names), root=ROOT, supply=SUPPLY, bits=BIT_SOURCES,
+                                 code_full="\n".join(bit_commands(FULL_SCALE, vdd)),
+                                 code_minus="\n".join(bit_commands(-FULL_SCALE, vdd)), noise=NOISE_SWEEP)
 
 
 # RUNS

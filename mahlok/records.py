@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -11,8 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from mahlok import blocks, model  # noqa: E402
-from mahlok.modelbench import predict  # noqa: E402
-from mahlok.trim import FULL_SCALE, NUMBER, SimulationError  # noqa: E402
+from mahlok.modelbench import RUNS, predict  # noqa: E402
+from mahlok.trim import FULL_SCALE, SimulationError, parse_value  # noqa: E402
 from mahlok.trimsearch import trim_part  # noqa: E402
 
 TEMPS = blocks.DRIFT_TEMPS
@@ -36,9 +35,9 @@ def sample_folders(root, corner):
 
 
 def model_runs(folder):
+    """The block figures of one model bench run, read back from its logs and files."""
     runs = {}
-    for name, _, parameters in (("ota", None, blocks.ota_parameters), ("feedback", None, blocks.feedback_parameters),
-                                ("dac", None, blocks.dac_parameters), ("front_end", None, blocks.front_end_figures)):
+    for name, _, parameters in RUNS:
         log = Path(folder) / f"{name}.log"
         if not log.is_file():
             raise SimulationError(f"{log} does not exist")
@@ -48,11 +47,17 @@ def model_runs(folder):
 
 def printed(folder, name):
     """A figure that a command bench printed as 'name = number' in its command.log."""
-    text = (Path(folder) / "command.log").read_text()
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
-    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
-        raise SimulationError(f"{folder}: expected one line '{name} = number' in command.log")
-    return float(found[0])
+    try:
+        return parse_value((Path(folder) / "command.log").read_text(), name)
+    except SimulationError as failure:
+        raise SimulationError(f"{folder}: {failure}") from None
+
+
+def single_folder(root):
+    folders = [path for path in Path(root).iterdir() if (path / "ota.log").is_file()]
+    if len(folders) != 1:
+        raise SimulationError(f"{root} should hold exactly one run folder, not {len(folders)}")
+    return folders[0]
 
 
 # ONE MODEL PART
@@ -254,9 +259,10 @@ def write_report(path, args, carlo, predicted, measured, spectra, failures):
 def plot_offset(path, carlo, predicted, measured, args):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     bins = np.linspace(0, max(LIMIT_MV * 1.1, carlo["worst"].max() * 1.05), 60)
-    axes.hist(carlo["worst"], bins=bins, density=True, alpha=0.6, label=f"model, {len(carlo['worst'])} parts")
+    axes.hist(carlo["worst"], bins=bins, density=True, alpha=0.6,
+              label=f"model, {len(carlo['worst'])} parts from schematic block runs")
     axes.hist(measured, bins=bins, density=True, histtype="step", linewidth=2,
-              label=f"transistors, {len(measured)} samples")
+              label=f"transistors, extracted core, {len(measured)} samples")
     axes.hist(predicted, bins=bins, density=True, histtype="step", linestyle="--", linewidth=1.5,
               label=f"model, the {len(predicted)} block-run samples")
     axes.axvline(LIMIT_MV, color="red", linestyle=":", label="specification, 3 mV")
@@ -273,9 +279,9 @@ def plot_offset(path, carlo, predicted, measured, args):
 def plot_noise(path, spectra, args):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for label, (f, density, parts, front) in spectra.items():
-        line, = axes.loglog(f, density * 1e12, label=f"model, {label}")
+        line, = axes.loglog(f, density * 1e12, label=f"model, schematic block runs, {label}")
         axes.loglog(front.noise_f, front.noise * 1e12, linestyle="--", color=line.get_color(),
-                    label=f"transistors, {label}")
+                    label=f"transistors, extracted core, {label}")
     f, _, parts, _ = next(iter(spectra.values()))
     for name, density in parts.items():
         axes.loglog(f, density * 1e12, linestyle=":", linewidth=1, label=f"model part: {name}, {next(iter(spectra))}")
@@ -321,7 +327,7 @@ def main(argv=None):
 
         carlo = monte_carlo(samples)
         spectra = {"27 C": noise_spectrum(model_runs(Path(args.model) / "tt"), 27),
-                   "125 C": noise_spectrum(model_runs(sample_folders_single(args.hot)), 125)}
+                   "125 C": noise_spectrum(model_runs(single_folder(args.hot)), 125)}
         out = Path(args.out)
         write_report(out / "model_records.rst", args, carlo, predicted, measured, spectra, failures)
         plot_offset(out / "model_offset.png", carlo, predicted, measured, args)
@@ -332,13 +338,6 @@ def main(argv=None):
     print(f"records: {len(samples)} samples, {PARTS} model parts, largest trimmed offset "
           f"{carlo['worst'].max():.3f} mV, {int(np.sum(carlo['worst'] > LIMIT_MV))} above {LIMIT_MV:g} mV")
     return 0
-
-
-def sample_folders_single(root):
-    folders = [path for path in Path(root).iterdir() if (path / "ota.log").is_file()]
-    if len(folders) != 1:
-        raise SimulationError(f"{root} should hold exactly one run folder, not {len(folders)}")
-    return folders[0]
 
 
 if __name__ == "__main__":

@@ -65,6 +65,10 @@ class SimulationError(RuntimeError):
 
 # TRIM CODES
 
+BIT_SOURCES = "\n".join([f"Vt{bit} ts{bit} 0 0" for bit in range(6)]
+                        + [f"Rt{bit} ts{bit} t{bit} 1k" for bit in range(6)])
+
+
 def code_bits(code):
     """Pin levels (trim0..trim5) for a sign-magnitude code; trim5 high steers the current into inn."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > FULL_SCALE:
@@ -260,27 +264,30 @@ def setting(name):
     return value
 
 
-def deck_text(header, netlist):
-    """The trim deck around signoff's cell netlist."""
-    for path in (header, netlist, ROOT / "spice/mahlok.spice"):
-        if not path.is_file():
-            raise SimulationError(f"{path} does not exist")
-
+def schematic_includes(netlist, names=tuple(BLOCKS)):
+    """An .include of each named block's schematic that signoff's netlist does not define."""
     # Signoff's netlist holds the listed cells only, the core extracted once it is drawn. Every
     # other block comes from its schematic, and a block in the netlist must not be defined twice.
-    defined = netlist.read_text()
+    defined = Path(netlist).read_text()
     includes = []
     for name, schematic in BLOCKS.items():
-        if re.search(rf"^\s*\.subckt\s+{name}\s", defined, re.I | re.M):
+        if name not in names or re.search(rf"^\s*\.subckt\s+{name}\s", defined, re.I | re.M):
             continue
         path = ROOT / schematic
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
         includes.append(f'.include "{path}"')
+    return includes
 
-    sources = [f"Vt{bit} ts{bit} 0 0" for bit in range(6)] + [f"Rt{bit} ts{bit} t{bit} 1k" for bit in range(6)]
-    return DECK.format(header=header.resolve(), netlist=netlist.resolve(), blocks="\n".join(includes),
-                       root=ROOT, bit_sources="\n".join(sources))
+
+def deck_text(header, netlist):
+    """The trim deck around signoff's cell netlist."""
+    for path in (header, netlist, ROOT / "spice/mahlok.spice"):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    blocks = "\n".join(schematic_includes(netlist))
+    return DECK.format(header=header.resolve(), netlist=netlist.resolve(), blocks=blocks, root=ROOT,
+                       bit_sources=BIT_SOURCES)
 
 
 def measure():

@@ -3,9 +3,9 @@
 Mahlok is a fully differential transimpedance front end for pulsed optical encoders, built at
 transistor level on IHP SG13G2 with the sg13_lv MOS devices. A photodiode sits across the two
 inputs, and a two-stage Miller OTA with 5 kOhm rppd feedback resistors on each side turns its
-current into a differential output of 10 kOhm, with at least 10 MHz of bandwidth. It wakes from
-power-down to a settled output within 1 us, and its common-mode loop has exactly one DC state,
-which the loop-break sweep shows at every corner.
+current into a differential output of 10 kOhm. The specification asks for at least 10 MHz of
+bandwidth, a settled output within 1 us of leaving power-down, and a common-mode loop with exactly
+one DC state; the results below give the measured figures.
 
 The datasheet, doc/datasheet.rst, holds the block diagram, the pins, the operating conditions, the
 table of electrical characteristics over the corners and mismatch runs, the Python model, the
@@ -15,8 +15,9 @@ The product top `mahlok` (spice/mahlok.spice) instantiates the bias block, the t
 `mahlok_core` (spice/mahlok_core.spice), whose four children are one file each: the OTA
 (spice/ota.spice), the feedback network (spice/feedback.spice), the CMFB (spice/cmfb.spice) and the
 anti-lockup pair (spice/antilock.spice). The core is drawn by layout/mahlok_core.py as one flat cell
-of 20,783 um2, and every bench that instantiates it runs on its extracted netlist. The bias block
-(spice/bias.spice) and the trim DAC (spice/trimdac.spice) stay schematic.
+of 20,783 um2 (mahlok_core.area_um2 in `signoff run signoff/core.toml`), and every bench that
+instantiates it runs on its extracted netlist. The bias block (spice/bias.spice) and the trim DAC
+(spice/trimdac.spice) stay schematic.
 
 ![drawn core](doc/mahlok_core.png)
 
