@@ -117,10 +117,11 @@ on signoff/pending.
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
 The targets that draw plots need matplotlib, so run them with the virtual environment that
-.ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command; .ci/run installs what the flow uses, sets up a virtual environment
-from requirements.txt and calls it. The whole of CI took 6 min 37 s on 8 cores, in a clean clone
-with an empty HOME. One bench at one corner runs with
-`signoff sim signoff/mahlok.toml BENCH --corner tt`.
+.ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command;
+.ci/run installs what the flow uses, sets up a virtual environment from requirements.txt and calls
+it. The whole of CI took 6 min 1 s on 8 cores, in a clean clone with an empty HOME and nothing
+beside it, where signoff notes that it has no locked limits to compare. One bench at one corner
+runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`.
 
 ## Layout of the tree
 
