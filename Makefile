@@ -1,5 +1,5 @@
 CONFIG := signoff/mahlok.toml
-BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating trim
+BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating range trim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -7,7 +7,7 @@ Mahlok DC transimpedance
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
-.param tmag=0 tsgn=0
+.param tmag=0 tsgn=0 rng=0
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {vdd}
@@ -15,6 +15,10 @@ Vib ibsup 0 {vdd+0.6}
 Iib ibsup ibias 10u
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
 
 * TRIM, MAGNITUDE BITS TOGETHER
 Vmag tm 0 {vdd*tmag}
@@ -26,7 +30,7 @@ Rt3 tm t3 1k
 Rt4 tm t4 1k
 Rt5 ts t5 1k
 
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 

@@ -6,6 +6,7 @@ Mahlok common-mode loop broken at the input-pair gates
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
+.param rng=0
 
 * SUPPLY, REFERENCE, ENABLE, TRIM CODE 0
 Vdd vdd 0 {vdd}
@@ -17,13 +18,17 @@ Ren en_src en 1k
 Vtrim tsrc 0 0
 Rtrim tsrc t0 1k
 
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
+
 * TEST VOLTAGE ON BOTH GATES OF BOTH COPIES
 Vt vt 0 0
 
 * FITTED: THE CORE AS IN THE PRODUCT
 Xbias ibias en enb nb pb vcmref vb2 vdd 0 mahlok_bias
 Xdac t0 t0 t0 t0 t0 t0 sp sn pb vdd 0 mahlok_trimdac
-Xcore vt vt sp sn outp outn cm cm vb2 pb nb vcmref enb vdd 0 mahlok_core
+Xcore vt vt sp sn outp outn cm cm vb2 pb nb vcmref enb rng vdd 0 mahlok_core
 Cpd sp sn 1p
 Rpd sp sn 10meg
 Clp outp 0 0.5p
@@ -32,7 +37,7 @@ Cln outn 0 0.5p
 * BARE: CORE VB2 PIN AT VDD, A DUMMY PAIR KEEPS THE BIAS VB2 LOAD
 Xbias2 ibias2 en enb2 nb2 pb2 vcmref2 vb2x vdd 0 mahlok_bias
 Xdac2 t0 t0 t0 t0 t0 t0 sp2 sn2 pb2 vdd 0 mahlok_trimdac
-Xcore2 vt vt sp2 sn2 outp2 outn2 cm2 cm2 vdd pb2 nb2 vcmref2 enb2 vdd 0 mahlok_core
+Xcore2 vt vt sp2 sn2 outp2 outn2 cm2 cm2 vdd pb2 nb2 vcmref2 enb2 rng vdd 0 mahlok_core
 Xdummy vdd vdd vdd vb2x mahlok_antilock
 Cpd2 sp2 sn2 1p
 Rpd2 sp2 sn2 10meg

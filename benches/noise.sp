@@ -7,6 +7,7 @@ Mahlok input-referred noise, 1 kHz to 10 MHz
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
+.param rng=0
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {vdd}
@@ -14,6 +15,10 @@ Vib ibsup 0 {vdd+0.6}
 Iib ibsup ibias 10u
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
 
 * TRIM AT FULL SCALE, THE NOISIEST CODE
 Vmag tmag 0 {vdd}
@@ -25,7 +30,7 @@ Rt3 tmag t3 1k
 Rt4 tmag t4 1k
 Rt5 tsgn t5 1k
 
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 

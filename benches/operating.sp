@@ -5,15 +5,15 @@ Mahlok operating point on the core schematic: headroom, anti-lockup branch and s
 .include ../spice/antilock.spice
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
-.param tmag=0 tsgn=0
+.param tmag=0 tsgn=0 rng=0 lit=0
 
 * CORE AND FRONT END AS SCHEMATIC
 * These copies keep the wiring of mahlok_core and mahlok under other names, so that the sign-off
 * finds no listed cell to replace by its extracted netlist and the inner devices keep their names.
 * The core copy keeps its estimated wire loads, which the drawn cell leaves to extraction.
-.subckt mahlok_core_schematic gp gn sp sn outp outn cmo cmg vb2 pb nb vcmref enb vdd vss
+.subckt mahlok_core_schematic gp gn sp sn outp outn cmo cmg vb2 pb nb vcmref enb rng vdd vss
 Xota gp gn o1p o1n tail outp outn cmg nb pb enb vdd vss mahlok_ota
-Xfb outp outn sp sn vss mahlok_feedback
+Xfb outp outn sp sn rng vss mahlok_feedback
 Xcmfb outp outn vcmref cmo pb nb vdd vss mahlok_cmfb
 Xal tail o1p o1n vb2 mahlok_antilock
 
@@ -31,10 +31,10 @@ XCcmo cmo vss cparasitic c=10f
 XCcmg cmg vss cparasitic c=10f
 .ends mahlok_core_schematic
 
-.subckt mahlok_schematic inp inn outp outn ibias en trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt mahlok_schematic inp inn outp outn ibias en rng trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 Xbias ibias en enb nb pb vcmref vb2 vdd vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
-Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb vdd vss mahlok_core_schematic
+Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core_schematic
 
 * WIRE LOADS
 XCpb pb vss cparasitic c=30f
@@ -43,6 +43,7 @@ XCvr vcmref vss cparasitic c=20f
 XCvb vb2 vss cparasitic c=15f
 XCen enb vss cparasitic c=20f
 XCib ibias vss cparasitic c=10f
+XCrg rng vss cparasitic c=20f
 .ends mahlok_schematic
 
 * SUPPLY, REFERENCES AND ENABLE
@@ -54,6 +55,10 @@ Iib2 ibsup ibias2 10u
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
+
 * FRONT END, TRIM MAGNITUDE BITS TOGETHER
 Vmag tm 0 {vdd*tmag}
 Vsign ts 0 {vdd*tsgn}
@@ -63,10 +68,10 @@ Rt2 tm t2 1k
 Rt3 tm t3 1k
 Rt4 tm t4 1k
 Rt5 ts t5 1k
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok_schematic
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok_schematic
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-Ipd inn inp dc 0
+Ipd inn inp dc {lit*20u*(1+3*rng)}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
@@ -76,7 +81,7 @@ Rtrim tsrc tz 1k
 Vt vt 0 0
 Xbias2 ibias2 en enb2 nb2 pb2 vcmref2 vb2b vdd2 0 mahlok_bias
 Xdac2 tz tz tz tz tz tz sp2 sn2 pb2 vdd2 0 mahlok_trimdac
-Xcore2 vt vt sp2 sn2 outp2 outn2 cm2 cm2 vb2b pb2 nb2 vcmref2 enb2 vdd2 0 mahlok_core_schematic
+Xcore2 vt vt sp2 sn2 outp2 outn2 cm2 cm2 vb2b pb2 nb2 vcmref2 enb2 rng vdd2 0 mahlok_core_schematic
 Cpd2 sp2 sn2 1p
 Rpd2 sp2 sn2 10meg
 Clp2 outp2 0 0.5p
@@ -133,12 +138,12 @@ let ipair = abs(@n.xcore2.xota.xm1.nsg13_lv_pmos[ids])
 let share = ibranch/(ibranch+ipair)*100
 meas dc branch_share_pct find share at=$vcm_ref
 
-* HEADROOM AT 20 UA, TRIM AT +31 AND -31
+* HEADROOM AT FULL SCALE, 20 UA OR 80 UA BY RANGE, TRIM AT +31 AND -31
 foreach sign 0 1
   alterparam tmag=1
   alterparam tsgn=$sign
+  alterparam lit=1
   reset
-  alter ipd dc = 20u
   op
   let m_drvp = @n.xdut.xcore.xota.xmdp.nsg13_lv_nmos[vsat]
   let m_drvn = @n.xdut.xcore.xota.xmdn.nsg13_lv_nmos[vsat]

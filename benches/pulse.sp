@@ -1,4 +1,4 @@
-Mahlok pulse response to a 20 uA photodiode pulse
+Mahlok pulse response to a full-scale photodiode pulse, 20 uA or 80 uA by range
 .include ../spice/ota.spice
 .include ../spice/feedback.spice
 .include ../spice/cmfb.spice
@@ -7,6 +7,7 @@ Mahlok pulse response to a 20 uA photodiode pulse
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
+.param rng=0 ipk={20u*(1+3*rng)}
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {vdd}
@@ -14,6 +15,10 @@ Vib ibsup 0 {vdd+0.6}
 Iib ibsup ibias 10u
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
 
 * TRIM CODE 0
 Vtrim tsrc 0 0
@@ -24,25 +29,27 @@ Rt3 tsrc t3 1k
 Rt4 tsrc t4 1k
 Rt5 tsrc t5 1k
 
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * PHOTODIODE, 1 us PULSE INTO INP
-Ipd inn inp pwl(0 0 500n 0 501n 20u 1501n 20u 1502n 0)
+Ipd inn inp pwl(0 0 500n 0 501n {ipk} 1501n {ipk} 1502n 0)
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save outp outn @ipd[current]
 tran 0.5n 2u
 wrdata pulse.txt v(outp) v(outn)
 let vd = v(outp)-v(outn)
 meas tran vd_dark avg vd from=300n to=490n
 meas tran vd_lit avg vd from=1300n to=1490n
-let zt = (vd_lit-vd_dark)/20u/1000
+let ipd = @ipd[current]
+meas tran ipd_lit avg ipd from=1300n to=1490n
+let zt = (vd_lit-vd_dark)/ipd_lit/1000
 echo "zt_kohm = $&zt"
 .endc
 .end

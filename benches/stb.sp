@@ -6,7 +6,7 @@ Mahlok loop gains by Tian's method, differential and common-mode
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
-.param vdm=0 idm=0 vcm=0 icm=0
+.param vdm=0 idm=0 vcm=0 icm=0 rng=0
 
 * SUPPLY, REFERENCE, ENABLE, TRIM CODE 0
 Vdd vdd 0 {vdd}
@@ -17,10 +17,14 @@ Ren en_src en 1k
 Vtrim tsrc 0 0
 Rtrim tsrc t0 1k
 
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
+
 * THE PRODUCT TOP WITH ITS THREE LOOP PIN PAIRS OPENED
 Xbias ibias en enb nb pb vcmref vb2 vdd 0 mahlok_bias
 Xdac t0 t0 t0 t0 t0 t0 sp sn pb vdd 0 mahlok_trimdac
-Xcore gp gn sp sn outp outn cmo cmg vb2 pb nb vcmref enb vdd 0 mahlok_core
+Xcore gp gn sp sn outp outn cmo cmg vb2 pb nb vcmref enb rng vdd 0 mahlok_core
 Cpd sp sn 1p
 Rpd sp sn 10meg
 Clp outp 0 0.5p

@@ -7,6 +7,7 @@ Mahlok supply current, enabled and in power-down
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
+.param rng=0
 
 * SUPPLY AND REFERENCE; IBIAS COMES FROM ITS OWN SUPPLY AND STOPS AT 7 US
 Vdd vdd 0 {vdd}
@@ -17,6 +18,10 @@ Iib ibsup ibias pwl(0 10u 7u 10u 7.01u 0)
 Ven en_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 Ren en_src en 1k
 
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
+
 * TRIM CODE 0
 Vtrim tsrc 0 0
 Rt0 tsrc t0 1k
@@ -26,7 +31,7 @@ Rt3 tsrc t3 1k
 Rt4 tsrc t4 1k
 Rt5 tsrc t5 1k
 
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 

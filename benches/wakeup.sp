@@ -7,7 +7,7 @@ Mahlok wake-up from outputs preset to either rail
 .include ../spice/trimdac.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
-.param vpre=1 enop=0
+.param vpre=1 enop=0 rng=0
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -19,6 +19,10 @@ Iib ibsup ibias 10u
 Ven en_src 0 pwl(0 {enop*vdd} 20n {enop*vdd} 21n {vdd})
 Ren en_src en 1k
 
+* RANGE
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
+
 * TRIM CODE 0
 Vtrim tsrc 0 0
 Rt0 tsrc t0 1k
@@ -28,7 +32,7 @@ Rt3 tsrc t3 1k
 Rt4 tsrc t4 1k
 Rt5 tsrc t5 1k
 
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 

@@ -15,8 +15,8 @@ DEVICES = {
     "Map": ("pmos", "o1p", "vb2", "tail", 80, 0.5, 8),
     "Man": ("pmos", "o1n", "vb2", "tail", 80, 0.5, 8),
     "Mt": ("pmos", "tail", "pb", "vdd", 32, 0.5, 4),
-    "Mlp": ("pmos", "outp", "pb", "vdd", 80, 0.5, 8),
-    "Mln": ("pmos", "outn", "pb", "vdd", 80, 0.5, 8),
+    "Mlp": ("pmos", "outp", "pb", "vdd", 100, 0.5, 8),
+    "Mln": ("pmos", "outn", "pb", "vdd", 100, 0.5, 8),
     "Mtc": ("pmos", "ecs", "pb", "vdd", 16, 0.5, 2),
     "Ma": ("pmos", "cmo", "cms", "ecs", 20, 0.5, 4),
     "Mb": ("pmos", "cmx", "vcmref", "ecs", 20, 0.5, 4),
@@ -33,12 +33,16 @@ DEVICES = {
     "Msc": ("nmos", "cmg", "enb", "vss", 0.5, 0.5, 1),
     "Mdp": ("nmos", "outp", "o1p", "vss", 80, 0.25, 16),
     "Mdn": ("nmos", "outn", "o1n", "vss", 80, 0.25, 16),
+    "Mgp": ("nmos", "outp", "rng", "lp", 160, 0.13, 16),
+    "Mgn": ("nmos", "outn", "rng", "ln", 160, 0.13, 16),
 }
 
 # RESISTORS (model, first node, second node, w, l)
 RESISTORS = {
     "Rfp": ("rppd", "outp", "sn", 2.0, 38.3),
     "Rfn": ("rppd", "outn", "sp", 2.0, 38.3),
+    "Rlp": ("rppd", "lp", "sn", 2.0, 12.7),
+    "Rln": ("rppd", "ln", "sp", 2.0, 12.7),
     "Rsp": ("rhigh", "outp", "cms", 0.5, 36.0),
     "Rsn": ("rhigh", "outn", "cms", 0.5, 36.0),
     "Rzp": ("rppd", "o1p", "zp", 1.0, 2.6),
@@ -55,7 +59,7 @@ CAPACITORS = {
     "Csn": ("cms", "outn", 8.0),
 }
 
-PINS = ["gp", "gn", "sp", "sn", "outp", "outn", "cmo", "cmg", "vb2", "pb", "nb", "vcmref", "enb", "vdd", "vss"]
+PINS = ["gp", "gn", "sp", "sn", "outp", "outn", "cmo", "cmg", "vb2", "pb", "nb", "vcmref", "enb", "rng", "vdd", "vss"]
 
 # LAYERS
 L = {
@@ -84,8 +88,10 @@ ROW_GAP = 1.5
 WELL_GAP = 4.0          # covers NW.b1 and the nBuLay spacing of the ties
 
 # GUTTER COLUMNS, inner to outer
-LEFT_COLUMNS = ["outp", "o1p", "zp", "sn", "gp", "tail", "cms", "outn", "o1n", "pb", "nb", "enb", "vdd", "vss"]
-RIGHT_COLUMNS = ["outn", "o1n", "zn", "sp", "gn", "vb2", "cms", "outp", "o1p", "ecs", "cmo", "cmx", "cmg", "vcmref"]
+LEFT_COLUMNS = ["outp", "o1p", "zp", "sn", "gp", "tail", "cms", "outn", "o1n", "pb", "nb", "enb", "vdd", "vss",
+                "ln", "rng"]
+RIGHT_COLUMNS = ["outn", "o1n", "zn", "sp", "gn", "vb2", "cms", "outp", "o1p", "ecs", "cmo", "cmx", "cmg",
+                 "vcmref", "lp", "rng"]
 GUTTER = 21.5
 
 layout = db.Layout()
@@ -307,6 +313,14 @@ error_row = row("error", base, +1, error, ["cmo", "cmx"], ["cms", "vcmref"], sd_
                 gate_tie=("ntap1", "ecs", 1.0))
 nwell(error_row)
 
+# RANGE SWITCHES, ABBA BESIDE BAAB, ON A VSS TIE
+# each end dummy sits on its neighbour's source, lp at one end and ln at the other, so that both sides carry one
+switches = [dummy("Mgp", "lp"), ("Mgp", 4), ("Mgn", 4), ("Mgn", 4), ("Mgp", 4), ("Mgn", 4), ("Mgp", 4), ("Mgp", 4),
+            ("Mgn", 4), dummy("Mgn", "ln")]
+switch_tracks = ["lp", "ln", "outp", "outn"]
+base = error_row["y"][1] + ROW_GAP + 0.78 + TIE_GAP + TRACK_FIRST + TRACK_PITCH * len(switch_tracks)
+switch_row = row("switches", base, +1, switches, switch_tracks, ["rng"], sd_tie=("ptap1", "vss", 0.78))
+
 for device, (_, _, _, _, _, _, ng) in DEVICES.items():
     if fingers_drawn.get(device) != ng:
         raise ValueError(f"{device}: {fingers_drawn.get(device, 0)} fingers drawn, {ng} in the netlist")
@@ -336,9 +350,11 @@ def resistor(name, y, left, dummy=False):
     track(right, ends[1][1], ends[1][0] - 0.15, ends[1][0] + 0.15, sides=("right",))
 
 
-y = error_row["y"][1] + 3.0
+# Rl just under Rf keeps the summing-node columns short
+y = switch_row["y"][1] + 3.0
 for (first, first_left), (second, second_left), pitch in ((("Rzp", "zp"), ("Rzn", "o1n"), 3.0),
                                                          (("Rsp", "outp"), ("Rsn", "cms"), 2.0),
+                                                         (("Rlp", "sn"), ("Rln", "ln"), 3.0),
                                                          (("Rfp", "sn"), ("Rfn", "outn"), 3.0)):
     resistor(first, y, first_left, dummy=True)
     resistor(first, y + pitch, first_left)

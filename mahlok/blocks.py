@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from mahlok.model import Network, Ota
-from mahlok.trim import (BIT_SOURCES, BLOCKS, FULL_SCALE, NUMBER, SimulationError, bit_commands, failures,
-                         parse_value, schematic_includes)
+from mahlok.ngspice import (BIT_SOURCES, BLOCKS, SimulationError, bit_commands, failures, parse_value, range_source,
+                            schematic_includes)
+from mahlok.trimsearch import FULL_SCALE, NUMBER
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK_SECONDS = 600  # ngspice time-out for one block deck
@@ -132,14 +133,15 @@ Vop outp cm dc 0 ac {{vo/2}}
 Von outn cm dc 0 ac {{-vo/2}}
 Vsp sp cm dc 0 ac {{vs/2}}
 Vsn sn cm dc 0 ac {{-vs/2}}
-Xfb outp outn sp sn 0 mahlok_feedback
+{range}
+Xfb outp outn sp sn rng 0 mahlok_feedback
 
 .control
 set wr_singlescale
 alterparam vo=1
 reset
 ac {ac}
-wrdata feedback_through.txt i(vsn)
+wrdata feedback_through.txt i(vsn) i(vop)
 alterparam vo=0
 alterparam vs=1
 reset
@@ -202,10 +204,12 @@ FRONT_END_DECK = """Mahlok front end, the transistors beside the model
 {includes}
 .include "{root}/spice/mahlok.spice"
 {supply}
+{range}
+
 * TRIM BITS
 {bits}
 
-Xdut inp inn outp outn ibias en t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
@@ -268,12 +272,12 @@ def ota_deck(header, netlist, vdd):
                            drift="\n".join(drift))
 
 
-def feedback_deck(header, netlist, vdd):
+def feedback_deck(header, netlist, vdd, rng=0):
     drift = []
     for temp in DRIFT_TEMPS:
         drift += [f"option temp={temp}", "op", f"let rf_{temp_name(temp)} = 10m/i(vsn)", f"print rf_{temp_name(temp)}"]
     return FEEDBACK_DECK.format(includes=includes(header, netlist, ("mahlok_feedback",)), ac=AC_SWEEP,
-                                drift="\n".join(drift))
+                                range=range_source(rng), drift="\n".join(drift))
 
 
 def dac_deck(header, netlist, vdd):
@@ -294,9 +298,10 @@ def dac_deck(header, netlist, vdd):
                            drift="\n".join(drift))
 
 
-def front_end_deck(header, netlist, vdd):
+def front_end_deck(header, netlist, vdd, rng=0):
     names = tuple(BLOCKS)
-    return FRONT_END_DECK.format(includes=includes(header, netlist, names), root=ROOT, supply=SUPPLY, bits=BIT_SOURCES,
+    return FRONT_END_DECK.format(includes=includes(header, netlist, names), root=ROOT, supply=SUPPLY,
+                                 range="* RANGE\n" + range_source(rng), bits=BIT_SOURCES,
                                  code_full="\n".join(bit_commands(FULL_SCALE, vdd)),
                                  code_minus="\n".join(bit_commands(-FULL_SCALE, vdd)), noise=NOISE_SWEEP)
 
@@ -407,11 +412,12 @@ class FeedbackRun:
     Cf: float
     C_sh: float
     Rf_at: dict
+    C_out: float
 
 
 def feedback_parameters(text, folder):
     folder = Path(folder)
-    f, (through,) = table(folder / "feedback_through.txt", 1)
+    f, (through, driven) = table(folder / "feedback_through.txt", 2)
     _, (shunt,) = table(folder / "feedback_shunt.txt", 1)
     w = 2 * math.pi * F_CAPACITANCE
     Yf = 2 * through
@@ -419,10 +425,12 @@ def feedback_parameters(text, folder):
     Rf = 1 / at(f, Yf, F_CONDUCTANCE).real
     Cf = at(f, Yf, F_CAPACITANCE).imag / w
     C_sh = at(f, Ysh, F_CAPACITANCE).imag / w
+    # the output's source delivers -i(vop) into the Rf side and the output shunt
+    C_out = at(f, -2 * driven - Yf, F_CAPACITANCE).imag / w
     Rf_at = {temp: parse_value(text, f"rf_{temp_name(temp)}") for temp in DRIFT_TEMPS}
-    if not (Rf > 0 and Cf > 0 and C_sh >= 0 and all(r > 0 for r in Rf_at.values())):
-        raise SimulationError(f"feedback: Rf {Rf:g}, Cf {Cf:g}, C_sh {C_sh:g} from the block run")
-    return FeedbackRun(Rf, Cf, C_sh, Rf_at)
+    if not (Rf > 0 and Cf > 0 and C_sh >= 0 and C_out >= 0 and all(r > 0 for r in Rf_at.values())):
+        raise SimulationError(f"feedback: Rf {Rf:g}, Cf {Cf:g}, C_sh {C_sh:g}, C_out {C_out:g} from the block run")
+    return FeedbackRun(Rf, Cf, C_sh, Rf_at, C_out)
 
 
 @dataclass
@@ -453,7 +461,7 @@ def dac_parameters(text, folder):
 
 def network(feedback, dac):
     return Network(Rf=feedback.Rf, Cf=feedback.Cf, C_sh=feedback.C_sh, C_dac=dac.C_dac, C_pd=C_PD, R_pd=R_PD,
-                   C_L=C_LOAD)
+                   C_L=C_LOAD, C_out=feedback.C_out)
 
 
 @dataclass

@@ -32,6 +32,7 @@ class Network:
     C_pd: float   # photodiode, across the inputs, F
     R_pd: float   # photodiode shunt, across the inputs, Ohm
     C_L: float    # load on each output, F
+    C_out: float = 0.0  # shunt of the feedback network at the output (range switch), F
 
 
 # ADMITTANCES
@@ -59,7 +60,7 @@ def node_matrix(s, ota, net):
     return np.array([
         [Ys + Yf, -s * ota.Cgd1, Yf],
         [ota.gm1 - s * ota.Cgd1, ota.g1 + s * ota.C1 + Yc, -Yc],
-        [Yf, ota.gm2 - Yc, ota.g2 + s * (ota.C2 + net.C_L) + Yc + Yf],
+        [Yf, ota.gm2 - Yc, ota.g2 + s * (ota.C2 + net.C_L + net.C_out) + Yc + Yf],
     ])
 
 
@@ -133,7 +134,7 @@ def unity_gain_frequency(ota):
 def second_pole(ota, net):
     """f_p2 of the Miller OTA; the output carries its load and Cf in series with the summing node."""
     C_sum = 2 * net.C_pd + ota.C_g + net.C_dac + net.C_sh
-    C_out = ota.C2 + net.C_L + net.Cf * C_sum / (net.Cf + C_sum)
+    C_out = ota.C2 + net.C_L + net.C_out + net.Cf * C_sum / (net.Cf + C_sum)
     return ota.gm2 * ota.Cc / (2 * math.pi * (ota.C1 * C_out + ota.Cc * (ota.C1 + C_out)))
 
 

@@ -2,19 +2,21 @@ import sys
 from pathlib import Path
 
 from mahlok import blocks, model
-from mahlok.trim import FULL_SCALE, SimulationError, setting, trim_span
-from mahlok.trimsearch import trim_part
+from mahlok.ngspice import SimulationError, range_setting, setting
+from mahlok.trim import trim_span
+from mahlok.trimsearch import FULL_SCALE, trim_part
 
 RUNS = (("ota", blocks.ota_deck, blocks.ota_parameters),
         ("feedback", blocks.feedback_deck, blocks.feedback_parameters),
         ("dac", blocks.dac_deck, blocks.dac_parameters),
         ("front_end", blocks.front_end_deck, blocks.front_end_figures))
+RANGED = ("feedback", "front_end")  # the runs that hold the range switch
 
 
-def simulate(folder, header, netlist, vdd):
+def simulate(folder, header, netlist, vdd, rng=0):
     runs = {}
     for name, deck, parameters in RUNS:
-        text = blocks.run_deck(folder, name, deck(header, netlist, vdd))
+        text = blocks.run_deck(folder, name, deck(header, netlist, vdd, rng) if name in RANGED else deck(header, netlist, vdd))
         runs[name] = parameters(text, folder)
     return runs
 
@@ -45,7 +47,7 @@ def predict(runs, temp):
     }
 
 
-def report(runs, temp):
+def report(runs, temp, rng=0):
     ota, feedback, dac, front = runs["ota"].ota, runs["feedback"], runs["dac"], runs["front_end"]
     net, fit = predict(runs, temp)
     offsets = fit["offsets"]
@@ -58,8 +60,10 @@ def report(runs, temp):
           f"Cgd1 {ota.Cgd1 * 1e15:.4g} fF, C_g {ota.C_g * 1e15:.4g} fF, gm2 {ota.gm2 * 1e3:.4g} mS, "
           f"g2 {ota.g2 * 1e6:.4g} uS, C2 {ota.C2 * 1e15:.4g} fF, Cc {ota.Cc * 1e12:.4g} pF, Rz {ota.Rz:.4g} Ohm, "
           f"A0 {runs['ota'].gain:.4g}, Vos {runs['ota'].vos[corner_temperature(temp)] * 1e3:.4g} mV")
+    if rng:
+        print("# second range: the feedback run and the front end with rng high, Rf below is Rf || (Rl + Ron)")
     print(f"# feedback.sp: Rf {feedback.Rf:.5g} Ohm, Cf {feedback.Cf * 1e12:.4g} pF, "
-          f"C_sh {feedback.C_sh * 1e15:.4g} fF")
+          f"C_sh {feedback.C_sh * 1e15:.4g} fF, C_out {feedback.C_out * 1e15:.4g} fF")
     print(f"# dac.sp: step {step * 1e9:.4g} nA, full scale {dac.current[FULL_SCALE] * 1e6:.4g} and "
           f"{dac.current[-FULL_SCALE] * 1e6:.4g} uA, C_dac {dac.C_dac * 1e15:.4g} fF")
     print(f"# summing node {(2 * net.C_pd + ota.C_g + net.C_dac + net.C_sh) * 1e12:.4g} pF a side; "
@@ -89,10 +93,11 @@ def report(runs, temp):
 
 def main():
     try:
+        rng = range_setting()
         header, netlist = Path(setting("HEADER")), Path(setting("NETLIST"))
         folder = Path(setting("DIR")).resolve()
         vdd, temp = float(setting("VDD")), float(setting("TEMP"))
-        return report(simulate(folder, header, netlist, vdd), temp)
+        return report(simulate(folder, header, netlist, vdd, rng), temp, rng)
     except (SimulationError, OSError, ValueError, ArithmeticError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1

@@ -11,8 +11,8 @@ import numpy as np  # noqa: E402
 
 from mahlok import blocks, model  # noqa: E402
 from mahlok.modelbench import RUNS, predict  # noqa: E402
-from mahlok.trim import FULL_SCALE, SimulationError, parse_value  # noqa: E402
-from mahlok.trimsearch import trim_part  # noqa: E402
+from mahlok.ngspice import SimulationError, parse_value  # noqa: E402
+from mahlok.trimsearch import FULL_SCALE, trim_part  # noqa: E402
 
 TEMPS = blocks.DRIFT_TEMPS
 BITS = 5
@@ -54,7 +54,8 @@ def printed(folder, name):
 
 
 def single_folder(root):
-    folders = [path for path in Path(root).iterdir() if (path / "ota.log").is_file()]
+    # The records are of the main range, and signoff sim runs the second range's rows beside it.
+    folders = [path for path in Path(root).iterdir() if (path / "ota.log").is_file() and "_rng_" not in path.name]
     if len(folders) != 1:
         raise SimulationError(f"{root} should hold exactly one run folder, not {len(folders)}")
     return folders[0]

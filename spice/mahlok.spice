@@ -1,8 +1,8 @@
 * Mahlok front end
-.subckt mahlok inp inn outp outn ibias en trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt mahlok inp inn outp outn ibias en rng trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 Xbias ibias en enb nb pb vcmref vb2 vdd vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
-Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb vdd vss mahlok_core
+Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core
 
 * WIRE LOADS
 XCpb pb vss cparasitic c=30f
@@ -11,4 +11,5 @@ XCvr vcmref vss cparasitic c=20f
 XCvb vb2 vss cparasitic c=15f
 XCen enb vss cparasitic c=20f
 XCib ibias vss cparasitic c=10f
+XCrg rng vss cparasitic c=20f
 .ends mahlok

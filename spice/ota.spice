@@ -15,8 +15,8 @@ XMbn o1n nb vss vss sg13_lv_nmos w=1.5u l=1u
 * SECOND STAGE
 XMdp outp o1p vss vss sg13_lv_nmos w=80u l=0.25u ng=16 ; 3 uA/um keeps VDSAT under the 0.2 V low output at 125 C; gm2 4.4 mS at tt
 XMdn outn o1n vss vss sg13_lv_nmos w=80u l=0.25u ng=16
-XMlp outp pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8    ; 10x the pb diode, 254 uA at tt
-XMln outn pb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
+XMlp outp pb vdd vdd sg13_lv_pmos w=100u l=0.5u ng=8   ; 12.5x the pb diode, 318 uA at tt; the driver then keeps the loads out of triode at 80 uA
+XMln outn pb vdd vdd sg13_lv_pmos w=100u l=0.5u ng=8
 
 * MILLER COMPENSATION
 XRzp o1p zp vss rppd w=1u l=2.6u                        ; about 800 Ohm, 1.5/gm2 puts the zero in the left half plane

@@ -6,7 +6,7 @@ import pytest
 
 from mahlok import blocks, model
 from mahlok.model import Network, Ota
-from mahlok.trim import SimulationError
+from mahlok.ngspice import SimulationError
 
 NETWORK = Network(Rf=5e3, Cf=1.5e-12, C_sh=5e-15, C_dac=10e-15, C_pd=1e-12, R_pd=10e6, C_L=0.5e-12)
 OTA = Ota(gm1=0.82e-3, g1=35e-6, C1=190e-15, Cgd1=100e-15, C_g=290e-15, gm2=4.4e-3, g2=290e-6, C2=140e-15,
@@ -255,3 +255,37 @@ def test_front_end_figures_fail_without_a_fall(tmp_path):
     write_table(tmp_path / "front_end_ac.txt", f, [np.full(f.shape, 1e4)])
     with pytest.raises(SimulationError, match="stays above"):
         blocks.front_end_figures("dark = 0\nfull_plus = 0\nfull_minus = 0\n", tmp_path)
+
+
+def write_feedback_runs(folder, Rf, Cf, C_sh, C_out):
+    """The two AC runs of the feedback deck, each side's source at half a volt in antiphase."""
+    s = 2j * np.pi * GRID
+    Yf = 1 / Rf + s * Cf
+    write_table(folder / "feedback_through.txt", GRID, [Yf * 0.5, -(Yf + s * C_out) * 0.5])
+    write_table(folder / "feedback_shunt.txt", GRID, [-(Yf + s * C_sh) * 0.5])
+    return "".join(f"rf_{name} = {Rf * scale:.6e}\n" for name, scale in (("m40", 0.97), ("t27", 1.0), ("t125", 1.02)))
+
+
+@pytest.mark.parametrize("Rf", [5e3, 1.25e3])
+def test_feedback_parameters_from_its_block_runs(tmp_path, Rf):
+    text = write_feedback_runs(tmp_path, Rf, 1.5e-12, 40e-15, 150e-15)
+    run = blocks.feedback_parameters(text, tmp_path)
+    assert run.Rf == pytest.approx(Rf, rel=1e-3)
+    assert run.Cf == pytest.approx(1.5e-12, rel=1e-3)
+    assert run.C_sh == pytest.approx(40e-15, rel=1e-3)
+    assert run.C_out == pytest.approx(150e-15, rel=1e-3)
+    assert run.Rf_at[125] == pytest.approx(1.02 * Rf)
+
+
+def test_feedback_parameters_fail_on_a_run_without_the_output_current(tmp_path):
+    text = write_feedback_runs(tmp_path, 5e3, 1.5e-12, 40e-15, 150e-15)
+    path = tmp_path / "feedback_through.txt"
+    path.write_text("".join(" ".join(line.split()[:3]) + "\n" for line in path.read_text().splitlines()))
+    with pytest.raises(SimulationError, match="feedback_through.txt line 1 is not 5 numbers"):
+        blocks.feedback_parameters(text, tmp_path)
+
+
+def test_output_shunt_slows_the_loop():
+    loaded = Network(**{**NETWORK.__dict__, "C_out": 0.3e-12})
+    assert model.second_pole(OTA, loaded) < model.second_pole(OTA, NETWORK)
+    assert model.bandwidth(OTA, loaded) != pytest.approx(model.bandwidth(OTA, NETWORK), rel=1e-4)

@@ -3,7 +3,7 @@ import pytest
 
 from mahlok import records
 from mahlok.model import Network
-from mahlok.trim import SimulationError
+from mahlok.ngspice import SimulationError
 
 NETWORK = Network(Rf=5e3, Cf=1.5e-12, C_sh=0.0, C_dac=0.0, C_pd=1e-12, R_pd=1e30, C_L=0.5e-12)
 
@@ -66,3 +66,15 @@ def test_printed_figure_missing_or_garbled(tmp_path, text):
     (tmp_path / "command.log").write_text(text)
     with pytest.raises(SimulationError, match="offset_mv"):
         records.printed(tmp_path, "offset_mv")
+
+
+def test_single_folder_takes_the_main_range(tmp_path):
+    for name in ("tt_temp_125.0", "tt_rng_1_temp_125.0"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "ota.log").write_text("")
+    assert records.single_folder(tmp_path).name == "tt_temp_125.0"
+
+    (tmp_path / "tt_temp_27.0").mkdir()
+    (tmp_path / "tt_temp_27.0" / "ota.log").write_text("")
+    with pytest.raises(SimulationError, match="exactly one run folder, not 2"):
+        records.single_folder(tmp_path)

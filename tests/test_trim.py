@@ -3,8 +3,9 @@ import sys
 import numpy as np
 import pytest
 
-from mahlok import trim
-from mahlok.trim import Bench, Session, SimulationError
+from mahlok import modelbench, ngspice, trim
+from mahlok.ngspice import Session, SimulationError
+from mahlok.trim import Bench
 from mahlok.trimsearch import TrimResult, Verification
 
 FAKE_NGSPICE = r"""
@@ -56,7 +57,7 @@ def sweep_text(temps, values):
 
 @pytest.mark.parametrize("code", range(-31, 32))
 def test_code_bits_every_code(code):
-    bits = trim.code_bits(code)
+    bits = ngspice.code_bits(code)
     magnitude = sum(bit << place for place, bit in enumerate(bits[:5]))
 
     assert len(bits) == 6 and set(bits) <= {0, 1}
@@ -75,17 +76,17 @@ def test_code_bits_every_code(code):
     (-31, (1, 1, 1, 1, 1, 1)),
 ])
 def test_code_bits_examples(code, bits):
-    assert trim.code_bits(code) == bits
+    assert ngspice.code_bits(code) == bits
 
 
 @pytest.mark.parametrize("code", [32, -32, 1.0, True, "3", None])
 def test_code_bits_rejects(code):
     with pytest.raises(ValueError, match="trim code"):
-        trim.code_bits(code)
+        ngspice.code_bits(code)
 
 
 def test_bit_commands_drive_pins_to_rail():
-    assert trim.bit_commands(-5, 1.08) == [
+    assert ngspice.bit_commands(-5, 1.08) == [
         "alter vt0 dc=1.08", "alter vt1 dc=0", "alter vt2 dc=1.08",
         "alter vt3 dc=0", "alter vt4 dc=0", "alter vt5 dc=1.08"]
 
@@ -100,7 +101,7 @@ def test_span_is_shift_from_code_zero():
 # PARSING
 
 def test_parse_value_from_op_block():
-    assert trim.parse_value(OP_BLOCK, "offset") == pytest.approx(-1.910027194e-04)
+    assert ngspice.parse_value(OP_BLOCK, "offset") == pytest.approx(-1.910027194e-04)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -113,12 +114,12 @@ def test_parse_value_from_op_block():
 ])
 def test_parse_value_rejects(text, message):
     with pytest.raises(SimulationError, match=message):
-        trim.parse_value(text, "offset")
+        ngspice.parse_value(text, "offset")
 
 
 def test_failures_pass_normal_output():
-    assert trim.failures(OP_BLOCK, ["alter vt0 dc=1.2", "op"]) == []
-    assert trim.failures(QUIET_STDERR) == []
+    assert ngspice.failures(OP_BLOCK, ["alter vt0 dc=1.2", "op"]) == []
+    assert ngspice.failures(QUIET_STDERR) == []
 
 
 @pytest.mark.parametrize("line", [
@@ -131,7 +132,7 @@ def test_failures_pass_normal_output():
     "ngspice 12 -> Error: no such vector outp",
 ])
 def test_failures_find_errors(line):
-    assert trim.failures(f"{OP_BLOCK}{line}\n") == [line.split("-> ")[-1]]
+    assert ngspice.failures(f"{OP_BLOCK}{line}\n") == [line.split("-> ")[-1]]
 
 
 def test_sweep_parsed():
@@ -218,7 +219,7 @@ def test_ngspice_session(tmp_path):
     with Session(divider_deck(tmp_path), tmp_path / "divider.log") as session:
         session.run(["set num_threads=1"])
         text = session.run(["destroy all", "op", "let offset = v(b)", "print offset"])
-        assert trim.parse_value(text, "offset") == pytest.approx(0.75)
+        assert ngspice.parse_value(text, "offset") == pytest.approx(0.75)
 
         session.run(["alter v1 dc=2", "destroy all", "dc temp -40 125 5", f"wrdata {tmp_path / 'sweep.txt'} v(b)"])
         temps, values = trim.parse_sweep((tmp_path / "sweep.txt").read_text())
@@ -240,9 +241,10 @@ def test_ngspice_bad_deck_raises(tmp_path):
 # COMMAND
 
 def run_main(monkeypatch, capsys, result, check):
+    monkeypatch.delenv("SIGNOFF_RNG", raising=False)
     ends = {0: -1.0, 31: 53.0, -31: -56.0}
     offsets = np.linspace(-0.4, 0.2, 34)
-    monkeypatch.setattr(trim, "measure", lambda: (ends, result, check, trim.SWEEP_TEMPS, offsets))
+    monkeypatch.setattr(trim, "measure", lambda rng=0: (ends, result, check, trim.SWEEP_TEMPS, offsets))
     assert trim.main() == 0
     return capsys.readouterr().out.splitlines()
 
@@ -337,3 +339,48 @@ def test_deck_fails_on_missing_netlist(tmp_path):
     header.write_text("* header\n")
     with pytest.raises(trim.SimulationError, match="cells.spice does not exist"):
         trim.deck_text(header, tmp_path / "cells.spice")
+
+
+# RANGE
+
+@pytest.mark.parametrize("value, rng", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_range_setting(monkeypatch, value, rng):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_RNG", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RNG", value)
+    assert ngspice.range_setting() == rng
+
+
+@pytest.mark.parametrize("value", ["2", "0.5", "-1", "high", ""])
+def test_range_setting_refuses_other_values(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_RNG", value)
+    with pytest.raises(SimulationError, match="the range is 0"):
+        ngspice.range_setting()
+
+
+@pytest.mark.parametrize("command", [trim.main, modelbench.main])
+def test_benches_fail_on_a_range_other_than_0_or_1(monkeypatch, capsys, tmp_path, command):
+    monkeypatch.setenv("SIGNOFF_RNG", "2")
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                        ("DIR", tmp_path), ("VDD", "1.2"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+    assert command() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_RNG is '2'" in captured.err
+
+
+def test_main_keeps_the_main_range_code_in_the_second(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RNG", "1")
+    asked = []
+    ends = {0: -1.0, 31: 53.0, -31: -56.0}
+    result = TrimResult(0, -1.0, True, [(0, -1.0)])
+    check = Verification(0, -1.0, -1.0, 1.758, 0.04, "pass", "", [(0, -1.0)])
+    monkeypatch.setattr(trim, "measure", lambda rng=0: asked.append(rng) or (ends, result, check, trim.SWEEP_TEMPS,
+                                                                             np.linspace(-0.4, 0.2, 34)))
+    assert trim.main() == 0
+    assert asked == [1]
+    assert "# offset over temperature in the second range, with the code trimmed in the main range" in \
+        capsys.readouterr().out.splitlines()
