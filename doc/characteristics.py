@@ -1,4 +1,5 @@
 import csv
+import re
 import statistics
 import sys
 import tomllib
@@ -7,18 +8,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN = ".. BEGIN CHARACTERISTICS: written by doc/characteristics.py from the last make signoff; edit the script, not the table"
 END = ".. END CHARACTERISTICS"
-CONFIGS = ("mahlok", "core")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+RANGES = {0: "rng low", 1: "rng high"}  # value of .param rng
+FULL_SCALE = {0: "20 uA", 1: "80 uA"}  # photodiode current by range
+DASH = "–"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MODEL_FIGURES = (("Transimpedance, DC", "kOhm", "model_zt_kohm", "zt_kohm"),
                  ("-3 dB bandwidth", "MHz", "model_bw_mhz", "bw_mhz"),
                  ("Input-referred noise, rms", "nA", "model_noise_na", "noise_na"),
                  ("Trim span, smaller side", "mV", "model_span_mv", "span_mv"),
                  ("Dark offset, nominal", "mV", "model_dark_mv", "dark_mv"))
 
-# figure: (characteristic, conditions)
+# figure: (characteristic, conditions), {current} being the full-scale photodiode current
 LABELS = {
     "dc.zt_kohm": ("Differential transimpedance, DC", "DC sweep of the photodiode current"),
-    "pulse.zt_kohm": ("Differential transimpedance, pulse", "20 uA pulse, settled step over current"),
+    "pulse.zt_kohm": ("Differential transimpedance, pulse", "pulse of {current}, settled step over current"),
     "ac.bw_mhz": ("-3 dB bandwidth", "0.5 pF on each output"),
     "stb.pm_dm_deg": ("Phase margin, differential loop", "Tian's method, antiphase probes"),
     "stb.pm_cm_deg": ("Phase margin, common-mode loop", "Tian's method, probe at cmo/cmg"),
@@ -30,6 +34,7 @@ LABELS = {
     "wakeup.settle_ns": ("Wake-up to 5 mV", "outputs preset to either rail"),
     "wakeup.ref_cm_error_mv": ("Output common mode against vcmref", "enabled, dark"),
     "wakeup.preset_sag_mv": ("Preset distance from its rail", "at the enable edge"),
+    "range.settle_ns": ("Range change to 5 mV", "10 uA DC, rng low to high and back"),
     "noise.in_rms_na": ("Input-referred noise, rms", "1 kHz to 10 MHz, full-scale trim, .noise estimate"),
     "trim.span_mv": ("Trim span, smaller side", "code 0 to +31 and to -31"),
     "trim.offset_mv": ("Output offset after trim", "trimmed at 27 C, worst of -40 to 125 C"),
@@ -38,16 +43,21 @@ LABELS = {
     "supply.sleep_ua": ("Power-down supply current", "en low"),
     "operating.branch_to_nb": ("Anti-lockup branch over nb load", "Vt = VDD"),
     "operating.branch_share_pct": ("Anti-lockup share of the tail", "Vt = vcmref"),
-    "operating.headroom_mv": ("Headroom beyond VDSAT", "drivers and first-stage loads, 20 uA, full-scale trim"),
+    "operating.headroom_mv": ("Headroom beyond VDSAT", "drivers and first-stage loads, {current}, full-scale trim"),
     "model.bw_error_pct": ("Model bandwidth error", "Python model against the transistors"),
     "model.model_zt_kohm": ("Model transimpedance, DC", "Python model, block runs at the corner"),
 }
 
 
-def view(config, figure):
+def configurations():
+    """Every configuration that make signoff runs."""
+    return sorted(path.stem for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
+def view(figure, netlists):
     if figure.startswith("model."):
         return "model"
-    if figure.startswith("operating."):
+    if figure.startswith("operating.") or "schematic" in netlists:
         return "schematic"
     return "extracted"
 
@@ -55,10 +65,38 @@ def view(config, figure):
 def rows_of(name):
     """The configuration's [[spec]] rows, its locked limits file included."""
     config = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+    included = config.get("include", [])
     rows = []
-    if "include" in config:
-        rows += tomllib.loads((ROOT / config["include"]).read_text()).get("spec", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     return rows + config.get("spec", [])
+
+
+def place(where):
+    """Corner, conditions and mismatch sample of a place in values.csv, such as 'fast_hot rng=1 sample 3'."""
+    words = where.split()
+    sample = None
+    if len(words) > 2 and words[-2] == "sample" and words[-1].isdigit():
+        sample, words = int(words[-1]), words[:-2]
+    conditions = {}
+    for word in words[1:]:
+        name, _, number = word.partition("=")
+        if not re.fullmatch(NUMBER, number):
+            raise SystemExit(f"characteristics: cannot read the place {where!r}")
+        conditions[name] = float(number)
+    if not words or words[0] not in CORNERS:
+        raise SystemExit(f"characteristics: the place {where!r} is at none of the corners {', '.join(CORNERS)}")
+    return words[0], conditions, sample
+
+
+def range_of(row, where):
+    """The range of one value of a row, checked against the rng that the row's at asks for."""
+    asked = row.get("at", {}).get("rng", 0)
+    asked = {float(value) for value in (asked if isinstance(asked, list) else [asked])}
+    rng = place(where)[1].get("rng", 0.0)
+    if rng not in asked or rng not in RANGES:
+        raise SystemExit(f"characteristics: row {row['name']} has a value at {where}, outside its range")
+    return int(rng)
 
 
 def values_of(folder, name):
@@ -70,7 +108,21 @@ def values_of(folder, name):
         for record in csv.DictReader(handle):
             if not record["value"]:
                 raise SystemExit(f"characteristics: row {record['row']} at {record['where']} has no value in {path}")
-            found.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            found.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+    return found
+
+
+def results(folder):
+    """(configuration, row, values) for every [[spec]] row of every configuration."""
+    found = []
+    for name in configurations():
+        values = values_of(folder, name)
+        for row in rows_of(name):
+            if row["figure"] not in LABELS:
+                raise SystemExit(f"characteristics: no label for {row['figure']} (row {row['name']})")
+            if row["name"] not in values:
+                raise SystemExit(f"characteristics: row {row['name']} of {name} has no values")
+            found.append((name, row, values[row["name"]]))
     return found
 
 
@@ -87,52 +139,79 @@ def limit_text(rows):
 
 
 def where_text(places):
-    corners = {where.split(" ")[0] for where in places}
-    text = ", ".join(corner for corner in CORNERS if corner in corners)
-    temps = sorted({float(where.split("temp=")[1]) for where in places if "temp=" in where})
-    if temps:
-        text += " at " + " and ".join(f"{temp:g}" for temp in temps) + " C"
-    sampled = [corner for corner in CORNERS if any(where.startswith(f"{corner} sample") for where in places)]
-    for corner in sampled:
-        count = sum(where.startswith(f"{corner} sample") for where in places)
-        text += f", {count} mismatch runs at {corner}"
-    return text
+    places = [place(where) for where in places]
+    nominal = {corner for corner, _, sample in places if sample is None}
+    words = [corner for corner in CORNERS if corner in nominal]
+    temps = sorted({conditions["temp"] for _, conditions, _ in places if "temp" in conditions})
+    if temps and words:
+        words[-1] += " at " + " and ".join(f"{temp:g}" for temp in temps) + " C"
+    for corner in CORNERS:
+        count = len({sample for name, _, sample in places if name == corner and sample is not None})
+        if count:
+            words.append(f"{count} mismatch runs at {corner}")
+    return ", ".join(words)
 
 
-def table(folder):
+def typical(values):
+    """The tt figure at 27 C, or else the median of whatever ran at tt, or else of everything."""
+    places = {where: place(where) for where in values}
+    chosen = [value for where, value in values.items()
+              if places[where][0] == "tt" and places[where][2] is None and places[where][1].get("temp", 27) == 27]
+    chosen = chosen or [value for where, value in values.items() if places[where][0] == "tt"]
+    return statistics.median(chosen or list(values.values()))
+
+
+def conditions_text(template, ranges):
+    current = FULL_SCALE[ranges[0]] if len(ranges) == 1 else f"{FULL_SCALE[0]} ({FULL_SCALE[1]} with rng high)"
+    return template.format(current=current)
+
+
+def table(found):
     groups = {}
-    for name in CONFIGS:
-        values = values_of(folder, name)
-        for row in rows_of(name):
-            if row["figure"] not in LABELS:
-                raise SystemExit(f"characteristics: no label for {row['figure']} (row {row['name']})")
-            if row["name"] not in values:
-                raise SystemExit(f"characteristics: row {row['name']} of {name} has no values")
-            group = groups.setdefault(row["figure"], {"rows": [], "values": {}, "configs": set()})
-            group["rows"].append(row)
+    for name, row, values in found:
+        for where, value, netlist in values:
+            group = groups.setdefault(row["figure"], {}).setdefault(
+                range_of(row, where), {"rows": [], "values": {}, "configs": set(), "netlists": set()})
+            if row not in group["rows"]:
+                group["rows"].append(row)
+            group["values"][f"{name}:{where}"] = value
             group["configs"].add(name)
-            for where, value in values[row["name"]]:
-                group["values"][f"{name}:{where}"] = value
+            group["netlists"].add(netlist)
 
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 24 26 8 8 8 6 14 9 14", "",
-             "   * - Characteristic", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Specification", "     - View", "     - Run"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 18 24 7 7 7 7 7 7 5 12 12 9 14", "",
+             "   * - Characteristic", "     - Conditions",
+             *[f"     - {word}, {RANGES[rng]}" for rng in RANGES for word in ("Min", "Typ", "Max")],
+             "     - Unit", *[f"     - Specification, {RANGES[rng]}" for rng in RANGES], "     - View", "     - Run"]
     for figure, (label, conditions) in LABELS.items():
         if figure not in groups:
             continue
-        group = groups[figure]
-        places = {key.split(":", 1)[1]: value for key, value in group["values"].items()}
-        numbers = list(group["values"].values())
-        typical = [value for key, value in group["values"].items() if key.split(":", 1)[1] in ("tt", "tt temp=27")]
-        if not typical:
-            typical = [value for key, value in group["values"].items() if key.split(":", 1)[1].startswith("tt")]
-        typical_value = statistics.median(typical or numbers)
-        bench = figure.split(".")[0]
-        configs = " and ".join(f"signoff/{name}.toml" for name in sorted(group["configs"]))
-        lines += [f"   * - {label}", f"     - {conditions}; {where_text(places)}", f"     - {min(numbers):.4g}",
-                  f"     - {typical_value:.4g}", f"     - {max(numbers):.4g}",
-                  f"     - {group['rows'][0].get('unit', '–')}", f"     - {limit_text(group['rows'])}",
-                  f"     - {view('', figure)}", f"     - {bench} bench, signoff run {configs}"]
+        ranges = sorted(groups[figure])
+        everything = list(groups[figure].values())
+        places = {rng: where_text({key.split(":", 1)[1] for key in group["values"]}) for rng, group in groups[figure].items()}
+        if len(ranges) == 1 or places[0] == places[1]:
+            where = places[ranges[0]]
+        else:
+            where = f"{places[0]}; {places[1]} (rng high)"
+
+        figures, limits = [], []
+        for rng in RANGES:
+            group = groups[figure].get(rng)
+            if group is None:
+                figures += [DASH] * 3
+                limits.append(DASH)
+                continue
+            numbers = list(group["values"].values())
+            by_place = {key.split(":", 1)[1]: value for key, value in group["values"].items()}
+            # adding zero turns a -0 into 0
+            figures += [f"{min(numbers) + 0.0:.4g}", f"{typical(by_place) + 0.0:.4g}", f"{max(numbers) + 0.0:.4g}"]
+            limits.append(limit_text(group["rows"]))
+
+        unit = next((row["unit"] for group in everything for row in group["rows"] if row.get("unit")), DASH)
+        configs = " and ".join(f"signoff/{name}.toml" for name in sorted(set().union(*(group["configs"] for group in everything))))
+        netlists = set().union(*(group["netlists"] for group in everything))
+        lines += [f"   * - {label}", f"     - {conditions_text(conditions, ranges)}; {where}",
+                  *[f"     - {text}" for text in figures], f"     - {unit}", *[f"     - {text}" for text in limits],
+                  f"     - {view(figure, netlists)}", f"     - {figure.split('.')[0]} bench, signoff run {configs}"]
     return "\n".join(lines)
 
 
@@ -148,17 +227,48 @@ def printed(path):
     return found
 
 
-def model_table(folder):
-    runs = {corner: printed(Path(folder) / "mahlok/spec/model" / corner / "command.log") for corner in CORNERS}
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit",
+def model_run_folder(folder, where):
+    """signoff names a run's folder after its place, every character but letters, digits and . + - turned to _,
+    so the model bench's second-range run at tt, place 'tt rng=1', is in spec/model/tt_rng_1."""
+    return Path(folder) / "mahlok/spec/model" / re.sub(r"[^\w.+-]", "_", where)
+
+
+def model_places(found):
+    """The place of the model bench's run at each range and corner, from the model rows of signoff/mahlok.toml."""
+    places = {}
+    for name, row, values in found:
+        if name != "mahlok" or not row["figure"].startswith("model."):
+            continue
+        for where, _, _ in values:
+            corner, _, sample = place(where)
+            if sample is None:
+                places.setdefault((range_of(row, where), corner), set()).add(where)
+    for (rng, corner), wheres in places.items():
+        if len(wheres) > 1:
+            raise SystemExit(f"characteristics: the model bench ran at {corner} with {RANGES[rng]} in more than one place: {sorted(wheres)}")
+    return {key: wheres.pop() for key, wheres in places.items()}
+
+
+def model_table(folder, found):
+    places = model_places(found)
+    ranges = sorted({rng for rng, _ in places} | {0})
+    runs = {}
+    for rng in ranges:
+        for corner in CORNERS:
+            if (rng, corner) not in places:
+                raise SystemExit(f"characteristics: no model row ran at {corner} with {RANGES[rng]}")
+            runs[rng, corner] = printed(model_run_folder(folder, places[rng, corner]) / "command.log")
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Range", "     - Unit",
              *[f"     - {corner}" for corner in CORNERS]]
     for label, unit, ours, theirs in MODEL_FIGURES:
-        lines += [f"   * - {label}", f"     - {unit}"]
-        for corner in CORNERS:
-            if ours not in runs[corner] or theirs not in runs[corner]:
-                raise SystemExit(f"characteristics: the model bench at {corner} printed no {ours} or {theirs}")
-            # adding zero turns a printed -0 into 0
-            lines.append(f"     - {runs[corner][ours] + 0.0:.4g} ({runs[corner][theirs] + 0.0:.4g})")
+        for rng in ranges:
+            lines += [f"   * - {label}", f"     - {RANGES[rng]}", f"     - {unit}"]
+            for corner in CORNERS:
+                run = runs[rng, corner]
+                if ours not in run or theirs not in run:
+                    raise SystemExit(f"characteristics: the model bench at {places[rng, corner]} printed no {ours} or {theirs}")
+                lines.append(f"     - {run[ours] + 0.0:.4g} ({run[theirs] + 0.0:.4g})")
     return "\n".join(lines)
 
 
@@ -171,9 +281,12 @@ def main(argv):
         raise SystemExit(f"characteristics: {datasheet} needs exactly one pair of table markers")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    model = ("The model bench prints the Python model's figures beside the whole front end's at each corner, "
-             "the core extracted. The table gives the model first and the transistors in parentheses.")
-    datasheet.write_text(f"{head}{BEGIN}\n\n{table(argv[1])}\n\n{model}\n\n{model_table(argv[1])}\n\n{END}{tail}")
+    found = results(argv[1])
+    ranges = ("The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm range. "
+              "A dash marks a figure that the specification does not ask for in that range.")
+    model = ("The model bench prints the Python model's figures beside the whole front end's at each corner and in "
+             "both ranges, the core extracted. The table gives the model first and the transistors in parentheses.")
+    datasheet.write_text(f"{head}{BEGIN}\n\n{ranges}\n\n{table(found)}\n\n{model}\n\n{model_table(argv[1], found)}\n\n{END}{tail}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed three times: before any circuit existed, again before the core was drawn,
-and once more on the first-cut circuit and its benches. Each table gives the failing case as it was
+The plan was reviewed four times: before any circuit existed, again before the core was drawn,
+once more on the first-cut circuit and its benches, and last on the plan of the second range. Each table gives the failing case as it was
 found, its severity, the fix in the tree and the bench, row or test that covers it. Rows named here
 are those of ``signoff/mahlok.toml`` and ``signoff/core.toml`` with their included limits. The
 plan-review figures were hand estimates. The runs named in the last column give the measured ones,
@@ -212,6 +212,60 @@ except where the operating bench is named.
        vb2_switch_on_vb2_wakeup, which holds vb2 at VDD and must fail row wakeup.
 
 
+Second range
+------------
+
+The plan of the second range was read against the circuit and benches as they stood, with the
+model run on the drawn core's block parameters and Rf divided by 4. The findings below were then
+built and run. Figures are from ``make signoff`` with the core extracted, except where the
+operating bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The operating bench's own copy of the core instantiated the feedback block with the nodes it
+       had before rng, so ngspice would stop and void antilock_strength, antilock_share and the
+       headroom rows. The same bench reads bias devices by name, which extraction would rename
+       once the bias block is drawn.
+     - Fails rows
+     - Every copy of the core and of the top in ``benches/operating.sp`` carries the rng pin,
+       driven from {rng*vdd} through 1 kOhm. The bias block is still a schematic, so its device
+       names hold. A renamed copy of it is needed when it is drawn.
+     - ``benches/operating.sp`` at every corner in both ranges (rows antilock_strength,
+       antilock_share, output_headroom and output_headroom_low).
+   * - 15
+     - At 80 uA with full-scale trim, the driver on the high output carries about 105 uA less
+       than in the dark, and the first-stage load beside it kept only 29.3 mV beyond VDSAT at
+       fast_hot, and 26.4 mV at worst over 40 samples, against the design's 30 mV.
+     - Fails a row
+     - The second-stage loads grew from 80 to 100 um (12.5 times the pb diode), about 25% more
+       second-stage current. Supply current is 0.816 mA at tt.
+     - Own rows output_headroom_low (at least 49.9 mV, fast_hot) and output_headroom_low_mismatch
+       (47.0 mV at worst over 40 samples at fast_hot), operating bench at 80 uA; supply_active.
+   * - 16
+     - The loop-break and stability benches instantiate the core, not the top, so a deck rule
+       that gave the rng parameter only to decks of ``mahlok`` left them without it, and signoff
+       refused crossings_low, rail_crossings_low, phase_margin_dm_low and phase_margin_cm_low.
+     - Blocks rows
+     - Every deck that instantiates ``mahlok``, ``mahlok_core`` or a renamed copy defines
+       ``.param rng=0`` and drives the pin from {rng*vdd} through 1 kOhm, both cores of the
+       loop-break bench included.
+     - ``benches/loopbreak.sp`` and ``benches/stb.sp`` with rng high at every corner (rows
+       crossings_low, rail_crossings_low, crossing_slope_low, bare_rail_crossings_low,
+       phase_margin_dm_low at least 61.2 degrees and phase_margin_cm_low at least 60.0 degrees).
+
+The review's estimates held on the built circuit. With the switch's drift the transimpedance lies
+at 2.28 to 2.80 kOhm against 1.875 to 3.125 kOhm, the bandwidth at 39.7 to 58.6 MHz, and the
+trimmed offset with the main range's code is at most 2.02 mV over 40 samples. Finding 13 concerns the faults of the bias block once it
+is drawn, which is not done yet.
+
 Minor points
 ------------
 
@@ -225,3 +279,10 @@ Minor points
   that the kit's DRC passes.
 - TM2.bR runs in the kit's deck only in its recommended mode, so the project's own rule script is
   the check that measures it.
+- Noise in the second range is about 16 nA at 27 C and 19 nA at 125 C, not 10 to 12 nA. The
+  noise bench gives 16.2 and 19.3 nA with rng high (own row noise_low, at most 40 nA).
+- The range switch's off capacitance reaches the summing node only through Rl, because the switch
+  sits at Rl's output end.
+- The model and trim command benches read SIGNOFF_RNG, which signoff sets only for rows that name
+  rng, and take its absence as 0. Any other value stops them with an error
+  (``tests/test_trim.py``).

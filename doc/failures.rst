@@ -198,3 +198,27 @@ Three of the model bench's block runs stopped before they gave a figure:
   operating point did not converge. A 1 V AC source on a noiseless 1 kOhm now serves as the input.
 - The front end's noise run gave no data because the deck saved only outp and outn. The deck saves
   nothing by name, as benches/noise.sp does.
+
+First-stage loads near triode at 80 uA
+--------------------------------------
+
+With Rl and its switch in place and the second-stage loads at 80 um, the operating bench in the
+second range (80 uA, trim at plus and minus 31) gave 29.3 mV of headroom at fast_hot, and 26.4 mV
+at worst over 40 samples (``signoff sim signoff/mahlok.toml operating --corner fast_hot --at
+rng=1``, core schematic). At 80 uA the driver on the high output carries about 105 uA less than in
+the dark, so its VGS falls, and the first-stage load whose drain sits at that VGS loses its margin.
+
+Fix: the second-stage PMOS loads grew from 80 to 100 um (12.5 times the pb diode), about 25% more
+current in both drivers. The same command gives 49.9 mV at fast_hot, and 47.0 mV at worst over 40
+samples. The main range's headroom at slow_hot, where the drivers set it, fell from 70.1 to
+66.8 mV, and the supply current at tt rose from 0.69 to 0.82 mA.
+
+Reference values lost across a reset
+------------------------------------
+
+The first range bench read both operating points with ``let`` and set them aside only after the
+second ``op``. ngspice then stopped with "low_p equals what?", because the vectors of the first
+operating point belong to a plot that the second run replaces.
+
+Fix: each reference is copied into a shell variable with ``set`` right after its own ``op``, as the
+wake-up bench does.

@@ -16,8 +16,11 @@ CONFIG = "signoff/mahlok.toml"
 OUT = Path("build/plots")
 DOC = Path("doc")
 VIEW = "extracted core"
+SCHEMATIC = False  # --schematic simulates the core's schematic even where a GDS exists
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 NOISE_TEMPS = ("27.0", "125.0")
+RANGES = (("0.0", "rng low"), ("1.0", "rng high"))
+RANGE_EDGES = (1e-6, 3e-6)  # rng changes in the range bench, seconds
 SAMPLES = 40
 SIZE = (8.0, 5.0)  # inches at 100 dpi
 DPI = 100
@@ -31,16 +34,22 @@ class PlotError(RuntimeError):
 
 # SIGNOFF RUNS
 
-def command(bench, corners, samples=0, at=None):
+def command(bench, corners, samples=0, at=None, out=None):
     words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
     if at:
         words += ["--at", at]
-    return words + ["--samples", str(samples), "--out", str(OUT / bench), "-j", "1"]
+    if SCHEMATIC:
+        words.append("--schematic")
+    return words + ["--samples", str(samples), "--out", str(OUT / (out or bench)), "-j", "1"]
+
+
+def out_folder(words):
+    return Path(words[words.index("--out") + 1])
 
 
 def simulate(words):
     bench = words[3]
-    log = OUT / f"{bench}.log"
+    log = out_folder(words).with_suffix(".log")
     print(" ".join(words), flush=True)
     with open(log, "w") as stream:
         status = subprocess.run(words, stdout=stream, stderr=subprocess.STDOUT).returncode
@@ -51,9 +60,10 @@ def simulate(words):
     print(text.splitlines()[0] if text else f"{bench}: no output", flush=True)
 
 
-# signoff sim keeps each run in OUT/spec/BENCH/CORNER, with _sample_N or _temp_T appended.
-def run_folder(bench, name):
-    folder = OUT / bench / "spec" / bench / name
+# signoff sim keeps each run in OUT/spec/BENCH/CORNER, with _sample_N, _temp_T or _rng_R appended.
+def run_folder(words, name):
+    bench = words[3]
+    folder = out_folder(words) / "spec" / bench / name
     if not folder.is_dir():
         raise PlotError(f"{bench}: signoff sim left no run folder {folder}")
     return folder
@@ -125,7 +135,8 @@ def figure(columns=1, sharey=False, left=0.1):
 
 
 def save(plot, words, name):
-    plot.text(0.01, 0.015, f"{VIEW.capitalize()}, {words[3]} bench: {' '.join(words)}", fontsize=7, color="0.3")
+    view = "Core schematic" if SCHEMATIC else VIEW.capitalize()
+    plot.text(0.01, 0.015, f"{view}, {words[3]} bench: {' '.join(words)}", fontsize=7, color="0.3")
     path = DOC / name
     plot.savefig(path, dpi=DPI)
     plt.close(plot)
@@ -137,29 +148,48 @@ def save(plot, words, name):
 
 # PLOTS
 
+def ac_run(folder):
+    """Frequency, |Zt| and the printed bandwidth of one ac bench run."""
+    path = folder / "ac_zt.txt"
+    frequency, zt = read_table(path, ["frequency", "zt"])
+    require_span(path, frequency, 1e4, 1e9)
+    return frequency, zt, printed(folder / "run.log", "bw_mhz")
+
+
+def finish_frequency_axes(axes, unit, title):
+    axes.axvline(10e6, color="0.4", linestyle="--", linewidth=1, label="10 MHz")
+    axes.set_xlim(1e4, 1e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(f"|v(outp) - v(outn)| per A ({unit})")
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left", fontsize=9)
+
+
 def plot_transimpedance(words):
     plot, (axes,) = figure()
     for corner in CORNERS:
-        folder = run_folder("ac", corner)
-        path = folder / "ac_zt.txt"
-        frequency, zt = read_table(path, ["frequency", "zt"])
-        require_span(path, frequency, 1e4, 1e9)
-        bandwidth = printed(folder / "run.log", "bw_mhz")
+        frequency, zt, bandwidth = ac_run(run_folder(words, corner))
         axes.semilogx(frequency, 20 * np.log10(zt), label=f"{corner}, -3 dB at {bandwidth:.1f} MHz")
 
-    axes.axvline(10e6, color="0.4", linestyle="--", linewidth=1, label="10 MHz")
-    axes.set_xlim(1e4, 1e9)
     axes.set_ylim(40, 90)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|v(outp) - v(outn)| per A (dBOhm)")
-    axes.set_title("Differential transimpedance, 0.5 pF per output")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=9)
+    finish_frequency_axes(axes, "dBOhm", "Differential transimpedance, 0.5 pF per output")
     save(plot, words, "plot_transimpedance.png")
 
 
+def plot_ranges(words):
+    plot, (axes,) = figure(left=0.12)
+    for rng, label in RANGES:
+        frequency, zt, bandwidth = ac_run(run_folder(words, f"tt_rng_{rng}"))
+        axes.loglog(frequency, zt, label=f"{label}, {zt[0] / 1e3:.2f} kOhm, -3 dB at {bandwidth:.1f} MHz")
+
+    axes.set_ylim(50, 30e3)
+    finish_frequency_axes(axes, "Ohm", "Differential transimpedance in both ranges at tt, 0.5 pF per output")
+    save(plot, words, "plot_ranges.png")
+
+
 def plot_pulse(words):
-    folder = run_folder("pulse", "tt")
+    folder = run_folder(words, "tt")
     path = folder / "pulse.txt"
     time, outp, outn = read_table(path, ["time", "v(outp)", "v(outn)"])
     require_span(path, time, 0, 2e-6)
@@ -181,7 +211,7 @@ def plot_pulse(words):
 
 
 def plot_wakeup(words):
-    folder = run_folder("wakeup", "slow_cold")
+    folder = run_folder(words, "slow_cold")
     plot, panels = figure(2, sharey=True)
     for axes, preset, rail, figure_name in zip(panels, ("1", "0"), ("VDD", "ground"), ("settle_high_ns", "settle_low_ns")):
         path = folder / f"wakeup_{preset}.txt"
@@ -211,7 +241,7 @@ def plot_wakeup(words):
 def plot_loopbreak(words):
     plot, panels = figure(2)
     for axes, corner in zip(panels, ("tt", "slow_cold")):
-        folder = run_folder("loopbreak", corner)
+        folder = run_folder(words, corner)
         top = 0.0
         for copy, label, colour in (("fitted", "with anti-lockup", "tab:blue"), ("bare", "without anti-lockup", "tab:orange")):
             for direction, style in (("up", "-"), ("down", "--")):
@@ -234,7 +264,7 @@ def plot_loopbreak(words):
 def plot_noise(words):
     plot, (axes,) = figure(left=0.13)
     for temp in NOISE_TEMPS:
-        folder = run_folder("noise", f"tt_temp_{temp}")
+        folder = run_folder(words, f"tt_temp_{temp}")
         path = folder / "noise_spectrum.txt"
         frequency, density = read_table(path, ["frequency", "noise1.inoise_spectrum"])
         require_span(path, frequency, 1e3, 1e7)
@@ -250,13 +280,59 @@ def plot_noise(words):
     save(plot, words, "plot_noise.png")
 
 
+def plot_range_change(words):
+    folder = run_folder(words, "tt")
+    path = folder / "range.txt"
+    time, outp, outn, rng = read_table(path, ["time", "v(outp)", "v(outn)", "v(rng)"])
+    require_span(path, time, 0, 5e-6)
+    difference = (outp - outn) * 1e3
+    high = rng > rng.max() / 2
+    changes = np.flatnonzero(np.diff(high.astype(int)))
+    if len(changes) != 2 or not high[changes[0] + 1] or high[changes[1] + 1]:
+        raise PlotError(f"{path}: v(rng) does not rise once and fall once")
+    edges = time[changes + 1]
+    if not np.allclose(edges, RANGE_EDGES, atol=5e-9):
+        raise PlotError(f"{path}: rng changes at {edges * 1e9} ns, not at {np.array(RANGE_EDGES) * 1e9} ns")
+    log = folder / "run.log"
+    finals = (printed(log, "out_second_range_mv"), printed(log, "out_main_range_mv"))
+    settles = (printed(log, "settle_up_ns"), printed(log, "settle_down_ns"))
+
+    plot, panels = plt.subplots(2, 2, figsize=SIZE, dpi=DPI, sharex="col", sharey="row",
+                                gridspec_kw={"height_ratios": (3, 1)})
+    plot.subplots_adjust(left=0.1, right=0.97, top=0.88, bottom=0.19, wspace=0.08, hspace=0.08)
+    titles = ("rng low to high, 10 to 2.5 kOhm", "rng high to low, 2.5 to 10 kOhm")
+    places = ("upper right", "lower right")  # legends clear of the step
+    for top, bottom, edge, final, settle, title, place in zip(*panels, np.array(RANGE_EDGES) * 1e9, finals, settles,
+                                                              titles, places):
+        top.plot(time * 1e9, difference, color="black", label="outp - outn")
+        top.axhline(final, color="0.5", linestyle="--", linewidth=1, label=f"operating point, {final:.1f} mV")
+        top.axvline(edge, color="0.4", linestyle=":", label="rng edge")
+        top.axvline(edge + settle, color="red", linestyle=":", linewidth=1,
+                    label=f"both outputs within 5 mV, {settle:.1f} ns")
+        top.set_title(title, fontsize=10)
+        top.legend(loc=place, fontsize=8)
+        bottom.plot(time * 1e9, rng, color="tab:blue")
+        bottom.axvline(edge, color="0.4", linestyle=":")
+        bottom.set_xlim(edge - 20, edge + 80)
+        bottom.set_xticks(edge + np.arange(-20, 80, 20))
+        bottom.set_xlabel("time (ns)")
+        for axes in (top, bottom):
+            axes.grid(True, alpha=0.3)
+
+    panels[0][0].set_ylim(0, 1.2 * max(finals))
+    panels[0][0].set_ylabel("outp - outn (mV)")
+    panels[1][0].set_ylabel("v(rng) (V)")
+    plot.suptitle("Range change at tt, 10 uA DC photodiode current")
+    save(plot, words, "plot_range_change.png")
+
+
 def plot_trim(words):
-    folders = list((OUT / "trim/spec/trim").glob("tt_sample_*"))
+    folders = list((out_folder(words) / "spec/trim").glob("tt_sample_*"))
     if len(folders) != SAMPLES:
         raise PlotError(f"trim: {len(folders)} sample folders, not {SAMPLES}")
     before, after = [], []
     for sample in range(1, SAMPLES + 1):
-        log = run_folder("trim", f"tt_sample_{sample}") / "command.log"
+        log = run_folder(words, f"tt_sample_{sample}") / "command.log"
         before.append(dark_offset(log))
         after.append(printed(log, "offset_mv"))
 
@@ -276,30 +352,33 @@ def plot_trim(words):
     save(plot, words, "plot_trim.png")
 
 
-def main():
-    runs = {
-        "ac": command("ac", CORNERS),
-        "pulse": command("pulse", ["tt"]),
-        "wakeup": command("wakeup", ["slow_cold"]),
-        "loopbreak": command("loopbreak", ["tt", "slow_cold"]),
-        "noise": command("noise", ["tt"], at="temp=27,125"),
-        "trim": command("trim", ["tt"], samples=SAMPLES),
-    }
-    drawings = {
-        "ac": plot_transimpedance,
-        "pulse": plot_pulse,
-        "wakeup": plot_wakeup,
-        "loopbreak": plot_loopbreak,
-        "noise": plot_noise,
-        "trim": plot_trim,
-    }
+def plots():
+    return (
+        (command("ac", CORNERS), plot_transimpedance),
+        (command("ac", ["tt"], at="rng=0,1", out="ac_ranges"), plot_ranges),
+        (command("pulse", ["tt"]), plot_pulse),
+        (command("wakeup", ["slow_cold"]), plot_wakeup),
+        (command("loopbreak", ["tt", "slow_cold"]), plot_loopbreak),
+        (command("noise", ["tt"], at="temp=27,125"), plot_noise),
+        (command("trim", ["tt"], samples=SAMPLES), plot_trim),
+        (command("range", ["tt"]), plot_range_change),
+    )
+
+
+def main(arguments):
+    global SCHEMATIC
+    if arguments not in ([], ["--schematic"]):
+        print("usage: python3 doc/plots.py [--schematic]", file=sys.stderr)
+        return 2
+    SCHEMATIC = bool(arguments)
 
     try:
         OUT.mkdir(parents=True, exist_ok=True)
-        for words in runs.values():
+        chosen = plots()
+        for words, _ in chosen:
             simulate(words)
-        for bench, draw in drawings.items():
-            draw(runs[bench])
+        for words, draw in chosen:
+            draw(words)
     except (PlotError, OSError) as failure:
         print(f"plots: {failure}", file=sys.stderr)
         return 1
@@ -308,4 +387,4 @@ def main():
 
 if __name__ == "__main__":
     os.chdir(ROOT)
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
