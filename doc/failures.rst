@@ -222,3 +222,16 @@ operating point belong to a plot that the second run replaces.
 
 Fix: each reference is copied into a shell variable with ``set`` right after its own ``op``, as the
 wake-up bench does.
+
+Fault builds that deleted each other's PCell file
+-------------------------------------------------
+
+The first clean-clone run of CI with the second range's fault failed the fault check of
+signoff/mahlok.toml: the build of range_resistor_to_own_side stopped in the kit's PCell library with
+"No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the two faults that run
+``make gds`` side by side, and the library writes each preprocessed module to one fixed name in the
+temporary folder and deletes it after loading, so one build deleted the other's file. The earlier
+runs in the work tree had passed by their timing.
+
+Fix: layout/mahlok_core.py gives the library a temporary folder of its own for each run and removes
+it at exit. Four builds started together all finish.

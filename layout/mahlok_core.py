@@ -1,11 +1,19 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 sys.modules["pya"] = db
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and then deletes a fixed file name in the temporary folder, so two
+# builds that start together (the fault builds of signoff) delete each other's file. Each run gets its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="mahlok_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # DEVICES (kind, drain, gate, source, w, l, ng), from the core's netlists
