@@ -152,7 +152,7 @@ on signoff/pending.
 | `make gds` | draws the core into build/gds/mahlok_core.gds |
 | `make rules` | runs the project's own LU.b and wide-line spacing checks on that GDS |
 | `make plot-layout` | writes doc/mahlok_core.png from the GDS |
-| `make plots` | runs the benches through `signoff sim` and writes the datasheet's plots, doc/plot_*.png (outside CI, about 5 minutes) |
+| `make plots` | runs the benches through `signoff sim` and writes the datasheet's plots, doc/plot_*.png (outside CI, about 15 minutes) |
 | `make model-records` | runs the model bench and the trim bench over 40 mismatch samples and writes doc/model_records.rst with its plots (outside CI, about 5 minutes) |
 | `make characteristics` | writes the datasheet's characteristics tables from the results of the last `make signoff` |
 | `python3 -m mahlok.trim --offsets FILE` | runs the production trim on a part's measured offsets, one `code offset_mv` pair a line; exit 0 pass, 1 fail, 2 unreadable |
@@ -162,8 +162,8 @@ on signoff/pending.
 The targets that draw plots need matplotlib, so run them with the virtual environment that
 .ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command;
 .ci/run installs what the flow uses, sets up a virtual environment from requirements.txt and calls
-it. The whole of CI took 6 min 1 s on 8 cores, in a clean clone with an empty HOME and nothing
-beside it, where signoff notes that it has no locked limits to compare. One bench at one corner
+it. The whole of CI took 12 min 27 s on 8 cores, in a clean clone with an empty HOME and a
+read-only copy of the locked limits beside it, which signoff compared. One bench at one corner
 runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second range with
 `--at rng=1` added.
 
