@@ -49,16 +49,18 @@ Second range
 Each side's Rl is 1.65 kOhm of rppd at Rf's width, so both drift alike, in series with an NMOS
 switch of 160 by 0.13 um at its output end. The switch's junctions then load the output and not
 the summing node. Its on-resistance is about 76 Ohm on the high output at 80 uA at slow_cold and
-14 Ohm at tt (an operating-point run of the switch alone with 0.46 V on its drain), so
+14 Ohm at tt (an operating-point run of the switch alone with 0.46 V on its drain, in a deck
+outside the tree), so
 Rf || (Rl + Ron) is 1.25 kOhm a side. The NMOS alone carries the switch, because
 at 1.08 V a PMOS would see at most 0.47 V of source-gate voltage. The rng pin drives both gates
 directly, 0.28 pF with the switches off and 0.49 pF with them on at tt (an AC run of the two
-devices alone), and may change while the front end is enabled.
+devices alone, in a deck outside the tree), and may change while the front end is enabled.
 
 The feedback capacitor stays in both ranges, so the loop crossover barely moves and the bandwidth
 rises to 39.7 to 58.6 MHz (table below). Rf and Rl both join the outputs to the inputs, so the input common mode
 follows the output common mode as before, and the loop-break sweep gives the same single crossing.
-At 80 uA the driver on the high output carries about 105 uA less than in the dark. The second-stage
+At 80 uA the driver on the high output carries about 105 uA less than in the dark (a hand estimate
+of the design review). The second-stage
 loads are therefore 12.5 times the pb diode, which keeps the first-stage loads at least 47 mV out of
 triode at fast_hot over 40 mismatch runs (operating bench, table below).
 

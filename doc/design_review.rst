@@ -243,7 +243,8 @@ operating bench is named.
    * - 15
      - At 80 uA with full-scale trim, the driver on the high output carries about 105 uA less
        than in the dark, and the first-stage load beside it kept only 29.3 mV beyond VDSAT at
-       fast_hot, and 26.4 mV at worst over 40 samples, against the design's 30 mV.
+       fast_hot, and 26.4 mV at worst over 40 samples, against the design's 30 mV (operating
+       bench with rng high, core schematic, before the fix).
      - Fails a row
      - The second-stage loads grew from 80 to 100 um (12.5 times the pb diode), about 25% more
        second-stage current. Supply current is 0.816 mA at tt.

@@ -235,3 +235,15 @@ runs in the work tree had passed by their timing.
 
 Fix: layout/mahlok_core.py gives the library a temporary folder of its own for each run and removes
 it at exit. Four builds started together all finish.
+
+Model records that found two hot runs
+-------------------------------------
+
+``make model-records`` with the second range's rows in place stopped at its report step with
+"build/records/hot/spec/model should hold exactly one run folder, not 2". ``signoff sim`` runs every
+row of a bench at the chosen corner, so the run at 125 C also ran model_bandwidth_low and
+model_transimpedance_low and left a second folder, tt_rng_1_temp_125.0, beside the main range's.
+
+Fix: mahlok/records.py takes the records from the main range's folder and leaves out those of the
+second range; ``tests/test_records.py`` holds both cases. The report step, run again on the same
+runs, gave a largest trimmed offset of 0.893 mV over 20,000 model parts.
