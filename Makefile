@@ -2,8 +2,9 @@ CONFIG := signoff/mahlok.toml
 BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating range trim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest gds rules plot-layout plots model-records characteristics crossings signoff clean $(BENCHES:%=tt-%)
+.PHONY: all test pytest gds lef rules plot-layout plots model-records span-record characteristics crossings signoff clean $(BENCHES:%=tt-%)
 
 # WHOLE FRONT END AT TT
 all: gds
@@ -14,16 +15,31 @@ $(BENCHES:%=tt-%): tt-%:
 	@mkdir -p build/tt
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/tt/$* -j 1 > build/tt/$*.log 2>&1 || { cat build/tt/$*.log; exit 1; }
 
-# DRAWN CORE
+# DRAWN CELLS AND THEIR ABSTRACTS
+CELLS := mahlok_core mahlok_bias mahlok_trimdac
+
 gds:
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mahlok_core.py build/gds/mahlok_core.gds
+	@for cell in $(CELLS); do echo "$(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds"; \
+	  $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+
+# Magic's LEF abstract of each cell added to the core; magic exits 0 on a script error, so the file is judged.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEF_CELLS := mahlok_bias mahlok_trimdac
+
+lef: gds
+	@mkdir -p build/lef
+	@for cell in $(LEF_CELLS); do rm -f build/lef/$$cell.lef; \
+	  CELL=$$cell GDS=build/gds/$$cell.gds LEF=build/lef/$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$$cell.log 2>&1; \
+	  grep -q "^END $$cell" build/lef/$$cell.lef 2>/dev/null || { cat build/lef/$$cell.log; echo "no LEF for $$cell"; exit 1; }; \
+	  echo "build/lef/$$cell.lef"; done
 
 rules: gds
-	$(PYTHON) -m layout.rules build/gds/mahlok_core.gds
+	$(PYTHON) -m layout.rules $(CELLS:%=build/gds/%.gds)
 
 plot-layout: gds
-	$(PYTHON_EXE) layout/plot_core.py build/gds/mahlok_core.gds doc/mahlok_core.png
+	@for cell in $(CELLS); do $(PYTHON_EXE) layout/plot_cell.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 # DATASHEET PLOTS, OUTSIDE CI
 plots: gds plot-layout
@@ -44,6 +60,15 @@ model-records: gds
 	  --trim build/records/trim/spec/trim --model-command "$(RECORD_MODEL)" --hot-command "$(RECORD_HOT)" \
 	  --trim-command "$(RECORD_TRIM)" --out doc
 
+# TRIM SPAN AT ITS THINNEST POINT, OUTSIDE CI
+# Slow MOS at 125 C and 1.08 V with fast resistors, a corner of signoff/records/span.toml alone.
+RECORD_SPAN := signoff sim signoff/records/span.toml trim --corner slow_hot_bcs --samples 40
+
+span-record: gds
+	@mkdir -p build/records
+	$(RECORD_SPAN) --out build/records/span -j 4 > build/records/span.log 2>&1 || { cat build/records/span.log; exit 1; }
+	@grep "mismatch:" build/records/span.log
+
 # CHARACTERISTICS TABLE OF THE DATASHEET, FROM THE LAST make signoff
 characteristics:
 	$(PYTHON) doc/characteristics.py build/signoff doc/datasheet.rst
@@ -59,7 +84,7 @@ test: pytest rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds lef
 	@mkdir -p build
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -46,5 +46,15 @@ let vd = v(outp)-v(outn)
 let last = length(vd)-1
 let zt = (vd[last]-vd[0])/40u/1000
 echo "zt_kohm = $&zt"
+
+* ZERO CODES: MAGNITUDE 0 WITH THE SIGN BIT LOW, THEN HIGH
+op
+let zero_low = v(outp)-v(outn)
+set zero_low = $&zero_low
+alterparam tsgn=1
+reset
+op
+let split = abs(v(outp)-v(outn)-$zero_low)*1000
+echo "trim_zero_split_mv = $&split"
 .endc
 .end

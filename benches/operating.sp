@@ -10,7 +10,8 @@ Mahlok operating point on the core schematic: headroom, anti-lockup branch and s
 * CORE AND FRONT END AS SCHEMATIC
 * These copies keep the wiring of mahlok_core and mahlok under other names, so that the sign-off
 * finds no listed cell to replace by its extracted netlist and the inner devices keep their names.
-* The core copy keeps its estimated wire loads, which the drawn cell leaves to extraction.
+* The core copy keeps its estimated wire loads, which the drawn cell leaves to extraction. The bias
+* block stays the drawn cell, so its current is read at its own supply pin (vddbias).
 .subckt mahlok_core_schematic gp gn sp sn outp outn cmo cmg vb2 pb nb vcmref enb rng vdd vss
 Xota gp gn o1p o1n tail outp outn cmg nb pb enb vdd vss mahlok_ota
 Xfb outp outn sp sn rng vss mahlok_feedback
@@ -31,19 +32,19 @@ XCcmo cmo vss cparasitic c=10f
 XCcmg cmg vss cparasitic c=10f
 .ends mahlok_core_schematic
 
-.subckt mahlok_schematic inp inn outp outn ibias en rng trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
-Xbias ibias en enb nb pb vcmref vb2 vdd vss mahlok_bias
+.subckt mahlok_schematic inp inn outp outn ibias en rng trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vddbias
+Xbias ibias en enb nb pb vcmref vb2 vddbias vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
 Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core_schematic
 
-* WIRE LOADS
+* WIRE LOADS BETWEEN THE CELLS
 XCpb pb vss cparasitic c=30f
 XCnb nb vss cparasitic c=20f
 XCvr vcmref vss cparasitic c=20f
 XCvb vb2 vss cparasitic c=15f
 XCen enb vss cparasitic c=20f
-XCib ibias vss cparasitic c=10f
-XCrg rng vss cparasitic c=20f
+XCip inp vss cparasitic c=5f
+XCin inn vss cparasitic c=5f
 .ends mahlok_schematic
 
 * SUPPLY, REFERENCES AND ENABLE
@@ -68,7 +69,8 @@ Rt2 tm t2 1k
 Rt3 tm t3 1k
 Rt4 tm t4 1k
 Rt5 ts t5 1k
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok_schematic
+Vbias vdd vddbias 0
+Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 vddbias mahlok_schematic
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ipd inn inp dc {lit*20u*(1+3*rng)}
@@ -88,12 +90,10 @@ Clp2 outp2 0 0.5p
 Cln2 outn2 0 0.5p
 
 .control
-save vdd vdd#branch vcmref2
+save vdd vdd#branch vbias#branch vcmref2
 save @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids]
 save @n.xdut.xcore.xota.xmlp.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xmln.nsg13_lv_pmos[ids]
 save @n.xdut.xcore.xcmfb.xmt.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmpd.nsg13_lv_pmos[ids] @n.xdut.xbias.xmvd.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmrs.nsg13_lv_pmos[ids]
 save @n.xcore2.xal.xmap.nsg13_lv_pmos[ids] @n.xcore2.xota.xmbp.nsg13_lv_nmos[ids] @n.xcore2.xota.xm1.nsg13_lv_pmos[ids]
 
 * SUPPLY BY BRANCH, ENABLED AND DARK
@@ -102,21 +102,17 @@ let idd = -i(vdd)
 let i_tail = abs(@n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids])
 let i_stage2 = abs(@n.xdut.xcore.xota.xmlp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xota.xmln.nsg13_lv_pmos[ids])
 let i_cmfb = abs(@n.xdut.xcore.xcmfb.xmt.nsg13_lv_pmos[ids])
-let i_pb = abs(@n.xdut.xbias.xmpd.nsg13_lv_pmos[ids])
-let i_vb2 = abs(@n.xdut.xbias.xmvd.nsg13_lv_pmos[ids])
-let i_vcmref = abs(@n.xdut.xbias.xmrs.nsg13_lv_pmos[ids])
+let i_bias = i(vbias)
 meas tran tail_a avg i_tail from=2u to=3u
 meas tran stage2_a avg i_stage2 from=2u to=3u
 meas tran cmfb_a avg i_cmfb from=2u to=3u
-meas tran pb_a avg i_pb from=2u to=3u
-meas tran vb2_a avg i_vb2 from=2u to=3u
-meas tran vcmref_a avg i_vcmref from=2u to=3u
+meas tran bias_a avg i_bias from=2u to=3u
 meas tran idd_on avg idd from=2u to=3u
-foreach branch tail stage2 cmfb pb vb2 vcmref
+foreach branch tail stage2 cmfb bias
   let branch_ua = {$branch}_a*1e6
   echo "i_$branch = $&branch_ua uA"
 end
-let rest = (idd_on-tail_a-stage2_a-cmfb_a-pb_a-vb2_a-vcmref_a)*1e6
+let rest = (idd_on-tail_a-stage2_a-cmfb_a-bias_a)*1e6
 echo "other_ua = $&rest"
 
 * ANTI-LOCKUP BRANCH AT VT = VDD AND VT = VCMREF

@@ -302,18 +302,25 @@ def report(results, stream=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m layout.rules", description="Latch-up tie distance and wide-line spacing on an SG13G2 GDS")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="cell to check, by default the only top cell")
+    parser = argparse.ArgumentParser(prog="python3 -m layout.rules", description="Latch-up tie distance and wide-line spacing on SG13G2 GDS files")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", help="cell to check, by default the only top cell; with one GDS file only")
     arguments = parser.parse_args(argv)
+    if arguments.cell and len(arguments.gds) > 1:
+        parser.error("--cell names a cell of one GDS file")
 
-    try:
-        results = check(arguments.gds, arguments.cell)
-    except LayoutError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    report(results)
-    return 0 if all(result.passed for result in results) else 1
+    status = 0
+    for path in arguments.gds:
+        if len(arguments.gds) > 1:
+            print(f"{path}:")
+        try:
+            results = check(path, arguments.cell)
+        except LayoutError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        report(results)
+        status = max(status, 0 if all(result.passed for result in results) else 1)
+    return status
 
 
 if __name__ == "__main__":

@@ -4,12 +4,12 @@ Xbias ibias en enb nb pb vcmref vb2 vdd vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
 Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core
 
-* WIRE LOADS
+* WIRE LOADS BETWEEN THE CELLS
 XCpb pb vss cparasitic c=30f
 XCnb nb vss cparasitic c=20f
 XCvr vcmref vss cparasitic c=20f
 XCvb vb2 vss cparasitic c=15f
 XCen enb vss cparasitic c=20f
-XCib ibias vss cparasitic c=10f
-XCrg rng vss cparasitic c=20f
+XCip inp vss cparasitic c=5f    ; DAC outputs to the summing nodes, kept short
+XCin inn vss cparasitic c=5f
 .ends mahlok

@@ -17,47 +17,47 @@ XMi5n b5 trim5 vss vss sg13_lv_nmos w=0.3u l=1u
 
 * UNIT SOURCES
 * One instance per unit, so that each unit draws its own mismatch.
-XMu0 u0 pb vdd vdd sg13_lv_pmos w=0.6u l=8u  ; long unit for a fine step: 0.18 uA at tt, 0.88 mV at the output
+XMu0 u0 pb vdd vdd sg13_lv_pmos w=0.7u l=8u  ; long unit for a fine step: 0.20 uA at tt, 1.0 mV at the output; 0.7 um keeps 22 mV of span at slow MOS, 125 C, 1.08 V and fast rppd
 
-XMu1_1 u1 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu1_2 u1 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
+XMu1_1 u1 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu1_2 u1 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
 
-XMu2_1 u2 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu2_2 u2 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu2_3 u2 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu2_4 u2 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
+XMu2_1 u2 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu2_2 u2 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu2_3 u2 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu2_4 u2 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
 
-XMu3_1 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_2 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_3 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_4 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_5 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_6 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_7 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu3_8 u3 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
+XMu3_1 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_2 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_3 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_4 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_5 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_6 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_7 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu3_8 u3 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
 
-XMu4_1 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_2 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_3 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_4 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_5 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_6 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_7 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_8 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_9 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_10 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_11 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_12 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_13 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_14 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_15 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
-XMu4_16 u4 pb vdd vdd sg13_lv_pmos w=0.6u l=8u
+XMu4_1 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_2 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_3 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_4 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_5 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_6 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_7 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_8 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_9 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_10 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_11 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_12 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_13 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_14 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_15 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
+XMu4_16 u4 pb vdd vdd sg13_lv_pmos w=0.7u l=8u
 * BIT SWITCHES
-XMs0 sum b0 u0 vdd sg13_lv_pmos w=2u l=0.13u
-XMs1 sum b1 u1 vdd sg13_lv_pmos w=2u l=0.13u
-XMs2 sum b2 u2 vdd sg13_lv_pmos w=2u l=0.13u
-XMs3 sum b3 u3 vdd sg13_lv_pmos w=2u l=0.13u
-XMs4 sum b4 u4 vdd sg13_lv_pmos w=2u l=0.13u
+XMs0 sum b0 u0 vdd sg13_lv_pmos w=2u l=1u          ; an off unit's node sits at VDD; 1 um keeps their leakage to 0.08 mV at fast_hot
+XMs1 sum b1 u1 vdd sg13_lv_pmos w=2u l=1u
+XMs2 sum b2 u2 vdd sg13_lv_pmos w=2u l=1u
+XMs3 sum b3 u3 vdd sg13_lv_pmos w=2u l=1u
+XMs4 sum b4 u4 vdd sg13_lv_pmos w=2u l=1u
 
 * SIGN STEERING
 XMsp inp trim5 sum vdd sg13_lv_pmos w=2u l=0.13u        ; positive codes into inp

@@ -1,4 +1,7 @@
+import os
 import random
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -24,6 +27,7 @@ GDS_LAYERS = {
 
 NPLUS = "N+"
 TIE = "tie"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # DRAWING
@@ -373,3 +377,48 @@ def test_several_top_cells_need_a_name(tmp_path, capsys):
 def test_layout_error_is_raised_for_check(tmp_path):
     with pytest.raises(LayoutError):
         rules.check(str(tmp_path / "absent.gds"))
+
+
+# PLANTED CASES ON THE DRAWN CELLS
+# Each new cell is drawn by its own script, then its substrate tie row is taken out of a copy: LVS sees
+# a ptap1 as a wire, so only the rule script can tell that the NMOS of the cell are left untied.
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    python = os.environ.get("PYTHON_EXE", "")
+    if not python:
+        pytest.fail("PYTHON_EXE is not set, so the layout scripts can't run")
+    folder = tmp_path_factory.mktemp("drawn")
+    paths = {}
+    for cell in ("mahlok_bias", "mahlok_trimdac"):
+        path = folder / f"{cell}.gds"
+        subprocess.run([python, str(ROOT / "layout" / f"{cell}.py"), str(path)], check=True, cwd=ROOT)
+        paths[cell] = path
+    return paths
+
+
+def without_ties(source, target):
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    activ, psd, nwell = (layout.layer(*GDS_LAYERS[name]) for name in ("Activ", "pSD", "NWell"))
+    ties = (db.Region(top.shapes(activ)) & db.Region(top.shapes(psd))) - db.Region(top.shapes(nwell))
+    removed = 0
+    for shape in list(top.shapes(activ).each()):
+        if db.Region(shape.polygon).interacting(ties).count():
+            top.shapes(activ).erase(shape)
+            removed += 1
+    layout.write(str(target))
+    return removed
+
+
+@pytest.mark.parametrize("cell", ["mahlok_bias", "mahlok_trimdac"])
+def test_drawn_cell_passes(drawn, cell):
+    assert failing(rules.check(drawn[cell])) == []
+
+
+@pytest.mark.parametrize("cell", ["mahlok_bias", "mahlok_trimdac"])
+def test_drawn_cell_without_its_tie_row_fails(drawn, tmp_path, cell):
+    assert without_ties(drawn[cell], tmp_path / "untied.gds") >= 1
+    found = result(rules.check(tmp_path / "untied.gds"), "LU.b")
+    assert not found.passed
+    assert found.note == "no substrate tie"
