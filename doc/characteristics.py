@@ -1,4 +1,5 @@
 import csv
+import json
 import re
 import statistics
 import sys
@@ -37,6 +38,7 @@ LABELS = {
     "range.settle_ns": ("Range change to 5 mV", "10 uA DC, rng low to high and back"),
     "noise.in_rms_na": ("Input-referred noise, rms", "1 kHz to 10 MHz, full-scale trim, .noise estimate"),
     "trim.span_mv": ("Trim span, smaller side", "code 0 to +31 and to -31"),
+    "dc.trim_zero_split_mv": ("Zero-code split", "magnitude 0, sign bit low and high"),
     "trim.offset_mv": ("Output offset after trim", "trimmed at 27 C, worst of -40 to 125 C"),
     "trim.trim_verified": ("Production trim verified", "1 for a part that passes"),
     "supply.idd_ma": ("Active supply current", "enabled, dark"),
@@ -49,9 +51,18 @@ LABELS = {
 }
 
 
+FRONT_END = "mahlok"  # the configuration of the whole front end, every drawn cell extracted
+
+
 def configurations():
     """Every configuration that make signoff runs."""
     return sorted(path.stem for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
+def drawn_cells(name):
+    """The cells that a configuration of kind analog draws, from its [[cell]] tables."""
+    config = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
 
 
 def view(figure, netlists):
@@ -112,10 +123,10 @@ def values_of(folder, name):
     return found
 
 
-def results(folder):
-    """(configuration, row, values) for every [[spec]] row of every configuration."""
+def results(folder, names):
+    """(configuration, row, values) for every [[spec]] row of the configurations named."""
     found = []
-    for name in configurations():
+    for name in names:
         values = values_of(folder, name)
         for row in rows_of(name):
             if row["figure"] not in LABELS:
@@ -215,6 +226,31 @@ def table(found):
     return "\n".join(lines)
 
 
+def cells_table(folder):
+    """Each configuration of a drawn cell: its area and its own rows at the corners, the other cells schematic."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Area", "     - Row",
+             *[f"     - {corner}" for corner in CORNERS], "     - Unit", "     - Specification", "     - Run"]
+    for name in configurations():
+        if name == FRONT_END:
+            continue
+        report = Path(folder) / name / "report.json"
+        if not report.is_file():
+            raise SystemExit(f"characteristics: {report} does not exist; run make signoff first")
+        figures = json.loads(report.read_text())["figures"]
+        cells = drawn_cells(name)
+        if len(cells) != 1 or f"{cells[0]}.area_um2" not in figures:
+            raise SystemExit(f"characteristics: signoff/{name}.toml should draw one cell with an area in {report}")
+        values = values_of(folder, name)
+        for row in rows_of(name):
+            by_corner = {place(where)[0]: value for where, value, _ in values.get(row["name"], [])}
+            if set(by_corner) != set(CORNERS):
+                raise SystemExit(f"characteristics: row {row['name']} of {name} has no value at every corner")
+            lines += [f"   * - {cells[0]}", f"     - {figures[cells[0] + '.area_um2']:,.0f} um2", f"     - {row['name']}",
+                      *[f"     - {by_corner[corner] + 0.0:.4g}" for corner in CORNERS], f"     - {row.get('unit', DASH)}",
+                      f"     - {limit_text([row])}", f"     - {row['figure'].split('.')[0]} bench, signoff run signoff/{name}.toml"]
+    return "\n".join(lines)
+
+
 def printed(path):
     """Figures a command bench printed as 'name = number'."""
     if not path.is_file():
@@ -281,12 +317,15 @@ def main(argv):
         raise SystemExit(f"characteristics: {datasheet} needs exactly one pair of table markers")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    found = results(argv[1])
+    found = results(argv[1], [FRONT_END])
     ranges = ("The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm range. "
               "A dash marks a figure that the specification does not ask for in that range.")
     model = ("The model bench prints the Python model's figures beside the whole front end's at each corner and in "
-             "both ranges, the core extracted. The table gives the model first and the transistors in parentheses.")
-    datasheet.write_text(f"{head}{BEGIN}\n\n{ranges}\n\n{table(found)}\n\n{model}\n\n{model_table(argv[1], found)}\n\n{END}{tail}")
+             "both ranges, the three cells extracted. The table gives the model first and the transistors in parentheses.")
+    cells = ("Each drawn cell also has a configuration of its own, which runs DRC, LVS and extraction on it and "
+             "holds one row with that cell extracted and the other cells as schematic.")
+    datasheet.write_text(f"{head}{BEGIN}\n\n{ranges}\n\n{table(found)}\n\n{model}\n\n{model_table(argv[1], found)}\n\n"
+                         f"{cells}\n\n{cells_table(argv[1])}\n\n{END}{tail}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ specification asks for at least 10 MHz with 0.5 pF on each output, outputs settl
 enable from either rail, and a common-mode loop with exactly one DC state. With the rng pin high, a
 1.65 kOhm rppd resistor Rl is switched in parallel with each feedback resistor, which gives a second
 range of 2.5 kOhm for pulses up to 80 uA. The characteristics table below gives the figures that
-the sign-off run measured for both ranges on the extracted core. A signed 6-bit current DAC at the
+the sign-off run measured for both ranges on the three extracted cells. A signed 6-bit current DAC at the
 inputs trims the output offset in production, and the code trimmed in the main range serves both.
 
 Block diagram
@@ -33,9 +33,11 @@ Block diagram
 
 The product top ``mahlok`` ties gp to sp, gn to sn and cmo to cmg. The core keeps these pairs apart
 as pins, so that the benches can break the common-mode loop at the input-pair gates and probe both
-loops. The core (OTA, feedback network with the range switches, CMFB and anti-lockup pair) is
-drawn as one flat cell of 26,327 um2 (mahlok_core.area_um2 in ``signoff run signoff/core.toml``,
-from the GDS of ``make gds``). The bias block and the trim DAC are schematic.
+loops. The core (OTA, feedback network with the range switches, CMFB and anti-lockup pair), the bias
+block and the trim DAC are drawn as one flat cell each, of 26,327, 2,251 and 8,186 um2 (CELL.area_um2
+in ``signoff run`` of signoff/core.toml, signoff/bias.toml and signoff/trimdac.toml, from the GDS of
+``make gds``). The top is a netlist of the three cells with estimated wire loads on the nets between
+them.
 
 The output common mode is held at a third of VDD by the CMFB, and the input common mode follows it
 through Rf. The anti-lockup pair shares the input pair's tail and conducts only when the input
@@ -156,10 +158,10 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners and mismatch runs that the conditions name. Typical
 is the tt figure, or the median of the tt mismatch runs where only those exist. The view says
-whether a figure comes from the whole front end with its drawn core extracted (the bias block and
-trim DAC as schematic), from the core's schematic (the operating bench, which reaches inner
-devices), or from the Python model. Every figure was made by ``make signoff``, the sign-off run of
-both configurations, and the table is written from its results by doc/characteristics.py
+whether a figure comes from the whole front end with its three drawn cells extracted, from the
+core's schematic (the operating bench, which reaches inner devices, with the drawn bias block and
+trim DAC), or from the Python model. Every figure was made by ``make signoff``, the sign-off run of
+the four configurations, and the table is written from its results by doc/characteristics.py
 (``make characteristics``).
 
 .. BEGIN CHARACTERISTICS: written by doc/characteristics.py from the last make signoff; edit the script, not the table
@@ -185,7 +187,7 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - Run
    * - Differential transimpedance, DC
      - DC sweep of the photodiode current; tt, slow_cold, slow_hot, fast_hot
-     - 9.099
+     - 9.1
      - 9.924
      - 11.11
      - 2.281
@@ -198,7 +200,7 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - dc bench, signoff run signoff/mahlok.toml
    * - Differential transimpedance, pulse
      - pulse of 20 uA (80 uA with rng high), settled step over current; tt, slow_cold, slow_hot, fast_hot
-     - 9.099
+     - 9.1
      - 9.924
      - 11.11
      - 2.281
@@ -211,25 +213,25 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - pulse bench, signoff run signoff/mahlok.toml
    * - -3 dB bandwidth
      - 0.5 pF on each output; tt, slow_cold, slow_hot, fast_hot
-     - 17.28
-     - 22.04
-     - 25.7
-     - 39.66
-     - 52.42
-     - 58.56
+     - 17.26
+     - 22.01
+     - 25.78
+     - 39.54
+     - 52.15
+     - 58.79
      - MHz
      - at least 10
      - at least 10
      - extracted
-     - ac bench, signoff run signoff/core.toml and signoff/mahlok.toml
+     - ac bench, signoff run signoff/mahlok.toml
    * - Phase margin, differential loop
      - Tian's method, antiphase probes; tt, slow_cold, slow_hot, fast_hot
-     - 66.05
-     - 73.68
-     - 80.22
-     - 61.23
-     - 67.6
-     - 73.55
+     - 66.25
+     - 73.23
+     - 78.88
+     - 61.24
+     - 67.21
+     - 72.47
      - deg
      - at least 50
      - at least 50
@@ -237,12 +239,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - stb bench, signoff run signoff/mahlok.toml
    * - Phase margin, common-mode loop
      - Tian's method, probe at cmo/cmg; tt, slow_cold, slow_hot, fast_hot
-     - 60.44
-     - 65.25
-     - 67.06
-     - 60.01
-     - 64.83
-     - 66.46
+     - 60.79
+     - 65.21
+     - 67.31
+     - 60.37
+     - 64.8
+     - 66.76
      - deg
      - at least 45
      - at least 45
@@ -263,12 +265,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - Slope at the crossing
      - as above; tt, slow_cold, slow_hot, fast_hot
-     - 0.01976
-     - 0.03168
-     - 0.06285
-     - 0.01976
-     - 0.03168
-     - 0.06285
+     - 0.02003
+     - 0.03127
+     - 0.05767
+     - 0.02003
+     - 0.03127
+     - 0.05767
      - –
      - at most 1
      - at most 1
@@ -302,9 +304,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - vcmref shift in the bare sweep
      - core's vb2 pin at VDD; tt, slow_cold, slow_hot, fast_hot
-     - 2.905e-11
-     - 1.061e-10
-     - 2.902e-08
+     - 2.522e-09
+     - 3.09e-08
+     - 3.09e-08
      - –
      - –
      - –
@@ -315,22 +317,22 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - Wake-up to 5 mV
      - outputs preset to either rail; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold; tt, slow_cold, slow_hot, fast_hot (rng high)
-     - 138.5
-     - 164.1
-     - 218.5
-     - 138.3
-     - 163.6
-     - 201.2
+     - 141.7
+     - 170.3
+     - 222.6
+     - 141.4
+     - 169.4
+     - 213.1
      - ns
-     - at most 1000; at most 300 (stretch)
+     - at most 1000; at most 150 (stretch); at most 300 (stretch)
      - at most 1000
      - extracted
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Output common mode against vcmref
      - enabled, dark; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot
-     - 0.1787
-     - 4.754
-     - 13.82
+     - 0.04742
+     - 4.909
+     - 12.79
      - –
      - –
      - –
@@ -341,9 +343,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Preset distance from its rail
      - at the enable edge; tt, slow_cold, slow_hot, fast_hot
-     - 7.052e-05
+     - 6.851e-05
      - 0.15
-     - 26.87
+     - 26.77
      - –
      - –
      - –
@@ -354,9 +356,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Range change to 5 mV
      - 10 uA DC, rng low to high and back; tt, slow_cold, slow_hot, fast_hot
-     - 18.11
-     - 19.38
-     - 25.2
+     - 17.79
+     - 19.34
+     - 25.36
      - –
      - –
      - –
@@ -367,12 +369,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - range bench, signoff run signoff/mahlok.toml
    * - Input-referred noise, rms
      - 1 kHz to 10 MHz, full-scale trim, .noise estimate; tt at 27 and 125 C
-     - 6.248
-     - 6.248
-     - 7.197
-     - 16.19
-     - 16.19
-     - 19.3
+     - 6.368
+     - 6.368
+     - 7.293
+     - 16.28
+     - 16.28
+     - 19.29
      - nA
      - at most 20
      - at most 40
@@ -380,9 +382,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - noise bench, signoff run signoff/mahlok.toml
    * - Trim span, smaller side
      - code 0 to +31 and to -31; tt, slow_cold, slow_hot, fast_hot
-     - 24.63
-     - 27.2
-     - 28.67
+     - 29.22
+     - 30.56
+     - 30.9
      - –
      - –
      - –
@@ -391,14 +393,27 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - –
      - extracted
      - trim bench, signoff run signoff/mahlok.toml
+   * - Zero-code split
+     - magnitude 0, sign bit low and high; fast_hot
+     - 0.07682
+     - 0.07682
+     - 0.07682
+     - –
+     - –
+     - –
+     - mV
+     - at most 0.2
+     - –
+     - extracted
+     - dc bench, signoff run signoff/mahlok.toml
    * - Output offset after trim
      - trimmed at 27 C, worst of -40 to 125 C; 40 mismatch runs at tt, 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot; 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot (rng high)
-     - 0.0395
-     - 0.2112
-     - 0.8821
-     - 0.0395
-     - 0.4727
-     - 2.023
+     - 0.0434
+     - 0.3846
+     - 0.5656
+     - 0.0249
+     - 0.4685
+     - 2.261
      - mV
      - at most 3
      - at most 3
@@ -419,9 +434,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - trim bench, signoff run signoff/mahlok.toml
    * - Active supply current
      - enabled, dark; tt
-     - 0.8158
-     - 0.8158
-     - 0.8158
+     - 0.8011
+     - 0.8011
+     - 0.8011
      - –
      - –
      - –
@@ -432,9 +447,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - supply bench, signoff run signoff/mahlok.toml
    * - Power-down supply current
      - en low; fast_hot
-     - 0.8055
-     - 0.8055
-     - 0.8055
+     - 0.7887
+     - 0.7887
+     - 0.7887
      - –
      - –
      - –
@@ -445,9 +460,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - supply bench, signoff run signoff/mahlok.toml
    * - Anti-lockup branch over nb load
      - Vt = VDD; tt, slow_cold, slow_hot, fast_hot
-     - 6.444
-     - 6.937
-     - 7.405
+     - 5.026
+     - 6.371
+     - 7.774
      - –
      - –
      - –
@@ -458,9 +473,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - operating bench, signoff run signoff/mahlok.toml
    * - Anti-lockup share of the tail
      - Vt = vcmref; tt, slow_cold, slow_hot, fast_hot
-     - 0.01117
-     - 0.05708
-     - 2.421
+     - 0.01191
+     - 0.06848
+     - 2.872
      - –
      - –
      - –
@@ -471,12 +486,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - operating bench, signoff run signoff/mahlok.toml
    * - Headroom beyond VDSAT
      - drivers and first-stage loads, 20 uA (80 uA with rng high), full-scale trim; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at fast_hot
-     - 63.1
-     - 150.5
-     - 150.5
-     - 47
-     - 155.9
-     - 155.9
+     - 62.96
+     - 149.3
+     - 149.3
+     - 47.43
+     - 156
+     - 156
      - mV
      - at least 30
      - at least 30
@@ -484,12 +499,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - operating bench, signoff run signoff/mahlok.toml
    * - Model bandwidth error
      - Python model against the transistors; tt, slow_cold, slow_hot, fast_hot
-     - 0.699
-     - 0.827
-     - 0.994
-     - 0.331
-     - 0.999
-     - 1.565
+     - 0.756
+     - 0.825
+     - 1.013
+     - 0.298
+     - 0.908
+     - 1.37
      - %
      - at most 10
      - at most 10
@@ -509,7 +524,7 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - model
      - model bench, signoff run signoff/mahlok.toml
 
-The model bench prints the Python model's figures beside the whole front end's at each corner and in both ranges, the core extracted. The table gives the model first and the transistors in parentheses.
+The model bench prints the Python model's figures beside the whole front end's at each corner and in both ranges, the three cells extracted. The table gives the model first and the transistors in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -538,59 +553,105 @@ The model bench prints the Python model's figures beside the whole front end's a
    * - -3 dB bandwidth
      - rng low
      - MHz
-     - 22.22 (22.04)
-     - 18.79 (18.63)
-     - 17.45 (17.28)
-     - 25.88 (25.7)
+     - 22.19 (22.01)
+     - 18.72 (18.57)
+     - 17.44 (17.26)
+     - 25.98 (25.78)
    * - -3 dB bandwidth
      - rng high
      - MHz
-     - 51.89 (52.42)
-     - 45.84 (45.99)
-     - 39.47 (39.66)
-     - 57.65 (58.56)
+     - 51.67 (52.15)
+     - 45.17 (45.3)
+     - 39.39 (39.54)
+     - 57.99 (58.79)
    * - Input-referred noise, rms
      - rng low
      - nA
-     - 6.243 (6.245)
-     - 5.581 (5.582)
-     - 7.04 (7.073)
-     - 7.496 (7.505)
+     - 6.364 (6.365)
+     - 5.891 (5.87)
+     - 7.156 (7.199)
+     - 7.584 (7.6)
    * - Input-referred noise, rms
      - rng high
      - nA
-     - 16.11 (16.2)
-     - 13.24 (13.28)
-     - 18.43 (18.56)
-     - 20.42 (20.59)
+     - 16.2 (16.28)
+     - 13.5 (13.54)
+     - 18.51 (18.65)
+     - 20.36 (20.53)
    * - Trim span, smaller side
      - rng low
      - mV
-     - 27.25 (27.2)
-     - 28.7 (28.67)
-     - 25.41 (25.36)
-     - 24.69 (24.63)
+     - 30.61 (30.56)
+     - 30.94 (30.9)
+     - 29.32 (29.26)
+     - 29.29 (29.22)
    * - Trim span, smaller side
      - rng high
      - mV
-     - 6.886 (6.841)
-     - 7.279 (7.244)
-     - 6.424 (6.37)
-     - 6.236 (6.175)
+     - 7.737 (7.687)
+     - 7.847 (7.808)
+     - 7.412 (7.35)
+     - 7.397 (7.325)
    * - Dark offset, nominal
      - rng low
      - mV
-     - 0.0014 (0.0014)
+     - 0.0001 (0.0001)
      - 0 (0)
-     - 0.0171 (0.017)
-     - 0.4197 (0.4181)
+     - 0.0091 (0.0091)
+     - 0.0385 (0.0384)
    * - Dark offset, nominal
      - rng high
      - mV
-     - 0.0003 (0.0003)
+     - 0.0001 (0)
      - 0 (0)
-     - 0.0043 (0.0043)
-     - 0.106 (0.1048)
+     - 0.0023 (0.0023)
+     - 0.0097 (0.0096)
+
+Each drawn cell also has a configuration of its own, which runs DRC, LVS and extraction on it and holds one row with that cell extracted and the other cells as schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Unit
+     - Specification
+     - Run
+   * - mahlok_bias
+     - 2,251 um2
+     - wakeup_drawn
+     - 164.2
+     - 202.8
+     - 174.5
+     - 138.1
+     - ns
+     - at most 1000
+     - wakeup bench, signoff run signoff/bias.toml
+   * - mahlok_core
+     - 26,327 um2
+     - bandwidth_drawn
+     - 22.01
+     - 18.56
+     - 17.27
+     - 25.8
+     - MHz
+     - at least 10
+     - ac bench, signoff run signoff/core.toml
+   * - mahlok_trimdac
+     - 8,186 um2
+     - trim_span_drawn
+     - 30.56
+     - 30.9
+     - 29.26
+     - 29.22
+     - mV
+     - at least 20
+     - trim bench, signoff run signoff/trimdac.toml
 
 .. END CHARACTERISTICS
 
@@ -613,11 +674,11 @@ through 10 MOhm and 1 F (ota.sp), the feedback network alone (feedback.sp) and t
 its bias at every code (dac.sp). In the second range the feedback run has rng high, so its Rf is
 Rf || (Rl + Ron) and its shunt capacitances include the switch turned on. The bench reads the range
 from SIGNOFF_RNG, which signoff sets for the rows that name rng, and runs the main range without it. The blocks are schematics, so the model leaves out the drawn
-core's wiring. The bench then runs the whole front end with the extracted core at the same corner
+cells' wiring. The bench then runs the whole front end with the three cells extracted at the same corner
 (front_end.sp) and prints the model's figures beside it. The parameters it used are printed at the
 top of the bench's log (build/signoff/mahlok/spec/model/CORNER/command.log, CORNER_rng_1 for the
 second range). In ``make signoff`` the model's bandwidth agrees with the transistors' to within 1.0%
-at every corner in the main range (worst at slow_hot) and 1.6% in the second (worst at fast_hot),
+at every corner in the main range (worst at slow_hot) and 1.4% in the second (worst at fast_hot),
 against the specification's 10%.
 
 Records too long for CI come from the model: the trimmed offset of 20,000 model parts drawn from
@@ -627,13 +688,24 @@ doc/model_records.rst with its two plots.
 Production trim
 ---------------
 
-The DAC's step is 0.88 mV of output offset at tt (0.18 uA a unit, from the model bench's DAC block
-run in ``make signoff``), and the smaller full-scale side is at least 24.6 mV at every corner (trim
-bench, extracted core, same run). Production trims the main range only. In the second range the DAC
+The DAC's step is 0.99 mV of output offset at tt (0.20 uA a unit, from the model bench's DAC block
+run in ``make signoff``), and the smaller full-scale side is at least 29.2 mV at every corner (trim
+bench, three cells extracted, same run). The span is thinnest at slow MOS, 125 C and 1.08 V with
+fast resistors, which none of the four corners holds. ``make span-record`` runs the trim bench there,
+at the corner slow_hot_bcs defined in signoff/records/span.toml, over 40 samples on the three drawn
+cells: the smaller side is 22.99 to 25.12 mV, against the specification's 20 mV. The unit sources
+are 0.7 by 8 um for that margin.
+
+The bit switches are 2 by 1 um. An off unit's node rises to VDD, and a short switch leaked from it
+into the sum node, which the sign switches then steer to one input: with magnitude 0 the sign bit
+moved the output by 0.84 mV at fast_hot with 0.13 um switches. It now moves it by 0.077 mV (row
+trim_zero_split, dc bench at fast_hot, ``make signoff``), against 0.2 mV.
+
+Production trims the main range only. In the second range the DAC
 current moves the output a quarter as far, while the pair's offset voltage moves it as much as
 before, so the main range's code leaves about three quarters of the untrimmed offset voltage. Over
-40 mismatch runs the second range's offset from -40 to 125 C is at most 2.02 mV at slow_cold and
-1.96 mV at fast_hot with that code (trim bench with rng high, same run), against 3 mV. The DAC's
+40 mismatch runs the second range's offset from -40 to 125 C is at most 2.26 mV at slow_cold and
+2.00 mV at fast_hot with that code (trim bench with rng high, same run), against 3 mV. The DAC's
 unit current therefore does not scale with rng. A positive code raises outp-outn. The trim flow
 (mahlok/trim.py) measures the dark offset at code 0 and at both full-scale codes, picks the code by
 linear interpolation and steps to the neighbour while the offset falls, and then verifies the part.
@@ -661,15 +733,36 @@ Rf pair. Every well has tie strips along both long sides.
 
 .. image:: mahlok_core.png
 
-The picture is written by layout/plot_core.py (``make plot-layout``) from the GDS that ``make gds``
-builds. The core has zero errors in the kit's DRC deck and matches its schematic in LVS
-(``signoff run signoff/core.toml``).
+The bias block (2,251 um2, layout/mahlok_bias.py) holds the nb mirror in one NMOS row: 0.625 um
+fingers, four for the reference diode, nine for the pb mirror and two for the vb2 sink, placed
+symmetrically about the centre finger with a dummy at each end, and the switches and enable
+inverter at the row's end. The pb diode, a single 8 um finger like the core's tail fingers, the
+PMOS switches and the inverter's PMOS share a row in an n-well on vdd. The vb2 diode has a well of
+its own on vbs with the anti-lockup pair's length. The vcmref divider's 12 rhigh units stand side by
+side with a dummy at each end, the four lower units at positions 2, 4, 7 and 9, so that both halves
+share one centroid.
+
+.. image:: mahlok_bias.png
+
+The trim DAC (8,186 um2, layout/mahlok_trimdac.py) places its 31 unit sources in one n-well as a
+5 by 7 array inside a ring of dummy units tied to vdd. Bit 0 sits in the centre and the 2, 4, 8 and
+16 units of bits 1 to 4 are placed symmetrically about it, so that every bit's centroid is the
+array's centre, with the four spare places as dummies. The bit and sign switches and the bit
+inverters' PMOS share a row below the array, and the inverters' NMOS a row on a substrate tie.
+
+.. image:: mahlok_trimdac.png
+
+The pictures are written by layout/plot_cell.py (``make plot-layout``) from the GDS that ``make gds``
+builds. Each cell has zero errors in the kit's DRC deck and matches its schematic in LVS
+(``signoff run`` of its configuration). The bias block and the trim DAC come with LEF abstracts
+that Magic writes (``make lef``): the cell's outline, every pin on its Metal3 column, with vdd and
+vss marked as power and ground, and the rest of each metal layer as one obstruction.
 
 Typical curves
 --------------
 
 The plots are written by doc/plots.py (``make plots``) from runs of the project's benches through
-``signoff sim`` with the core extracted. Each names the command that made it at its foot.
+``signoff sim`` with the three cells extracted. Each names the command that made it at its foot.
 
 .. image:: plot_transimpedance.png
 
@@ -722,9 +815,19 @@ What is not covered
   runs are outside CI.
 - The model takes its blocks as schematics and leaves out the core's wiring capacitance. Its
   mismatch draws are not those of the transistor runs of the same seed, because ngspice draws each
-  device's mismatch in netlist order and the extracted core splits devices into fingers. The model
+  device's mismatch in netlist order and the extracted cells split devices into fingers. The model
   and the transistors are therefore compared as populations over the mismatch runs.
-- The core is extracted with capacitance only. The Metal2 and Metal3 wiring between each range
+- Wake-up within 150 ns, an own stretch row beyond the specification, is missed at three corners
+  (170, 213, 181 and 142 ns, ``make signoff``). A wake-up run at slow_cold from VDD that also wrote
+  enb, pb, vcmref, nb and vb2 (outside the tree) shows pb within 25 mV of its value about 60 ns
+  after the edge, the outputs held at VDD until about 100 ns after it while the anti-lockup branch pulls the
+  first stage up, and their slew and settling to 5 mV after that. vcmref reaches its value within
+  10 ns and then dips by 15 mV while the outputs slew past the CMFB, which is what its printed
+  settling time of 166 ns measures. The time is therefore in the common-mode pull-in of the drawn
+  core and in pb, which has no enable-time boost yet, not in the divider.
+- The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from
+  above through openings in the Metal3 obstruction. No pin reaches the cell's edge.
+- The cells are extracted with capacitance only. The Metal2 and Metal3 wiring between each range
   switch and its Rl (about 60 um at 0.3 um) adds some tens of Ohm in series with Rl + Ron, which
   the second range's transimpedance rows do not see. Its effect is about 1% of Rl + Ron, inside
   the window of 1.875 to 3.125 kOhm.

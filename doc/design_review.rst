@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed four times: before any circuit existed, again before the core was drawn,
-once more on the first-cut circuit and its benches, and last on the plan of the second range. Each table gives the failing case as it was
-found, its severity, the fix in the tree and the bench, row or test that covers it. Rows named here
-are those of ``signoff/mahlok.toml`` and ``signoff/core.toml`` with their included limits. The
+once more on the first-cut circuit and its benches, and last on the plan of the second range and
+of the rest drawn. Each table gives the failing case as it was found, its severity, the fix in the
+tree and the bench, row or test that covers it. Rows named here are those of the configurations in
+``signoff/`` with their included limits. The
 plan-review figures were hand estimates. The runs named in the last column give the measured ones,
 listed in the README.
 
@@ -264,8 +265,63 @@ operating bench is named.
 
 The review's estimates held on the built circuit. With the switch's drift the transimpedance lies
 at 2.28 to 2.80 kOhm against 1.875 to 3.125 kOhm, the bandwidth at 39.7 to 58.6 MHz, and the
-trimmed offset with the main range's code is at most 2.02 mV over 40 samples. Finding 13 concerns the faults of the bias block once it
-is drawn, which is not done yet.
+trimmed offset with the main range's code is at most 2.02 mV over 40 samples. Finding 13 and the
+second half of finding 14 concern the bias block once it is drawn, and are given below.
+
+The rest drawn
+--------------
+
+Findings 13 and 14 came from the review of the plan to draw the bias block and the trim DAC. Findings
+26 and 27 came from runs of the whole front end at points and codes that the benches did not reach,
+on the DAC as it stood. All four were fixed before or while the two cells were drawn. Figures are
+from ``make signoff`` with the three cells extracted, except where another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Once the bias block is drawn, a patch to ``spice/bias.spice`` changes neither its GDS nor its
+       extracted netlist, so the two vb2 faults would pass rail_crossings and wakeup and the faults
+       check would fail.
+     - Hides a failure
+     - The vb2 fault patches the netlist and the layout script's device table alike (the switch's
+       drain on vb2, and a vb2 track in the PMOS row), with ``build = "make gds"``, so LVS still
+       matches and the extracted bias block carries the slip.
+     - Faults vb2_switch_on_vb2_loopbreak (crossings 3 and rail_crossings 1 at tt) and
+       vb2_switch_on_vb2_wakeup (settle_ns 3000 at slow_cold), signoff/mahlok.toml.
+   * - 14
+     - The operating bench read the currents of the pb diode, the vb2 diode and the vcmref switch
+       by name, which extraction renames once the bias block is drawn, so ngspice would void
+       antilock_strength, antilock_share and the headroom rows.
+     - Fails rows
+     - The bench's copy of the top feeds the drawn bias block from a supply pin of its own and
+       reads the block's whole current there. The core stays a renamed schematic copy.
+     - ``benches/operating.sp`` at every corner in both ranges (rows antilock_strength,
+       antilock_share, output_headroom, output_headroom_low and their mismatch rows).
+   * - 26
+     - At slow MOS, 125 C and 1.08 V with rppd at bcs, a point none of the four corners holds, the
+       trim span was 20.76 mV, and 3 of 40 mismatch samples fell below 20 mV.
+     - Misses the specification's span
+     - The DAC's unit source is 0.7 um wide instead of 0.6 um, about 17% more unit current
+       (``spice/trimdac.spice``). The step at tt is about 1.0 mV and the residue after trim stays
+       within half a step.
+     - ``make span-record`` (signoff/records/span.toml, corner slow_hot_bcs, 40 samples, three
+       drawn cells): 22.99 to 25.12 mV. Rows trim_span and trim_span_drawn, at least 29.2 mV at the
+       four corners; trim_verified over 40 samples at tt.
+   * - 27
+     - With magnitude 0 the sign bit moved the output by 0.84 mV at fast_hot, because the off bit
+       switches, 2 by 0.13 um with their unit's node at VDD, leak into the sum node. At 27 C the
+       trim cannot see it.
+     - Drift the trim cannot see
+     - The bit switches are 2 by 1 um. The split is 0.077 mV at fast_hot.
+     - Own row trim_zero_split (at most 0.2 mV at fast_hot), which the dc bench prints from two
+       operating points of one run; offset_trimmed_fast_hot (0.57 mV at worst over 40 samples).
 
 Minor points
 ------------

@@ -233,8 +233,8 @@ signoff/mahlok.toml: the build of range_resistor_to_own_side stopped in the kit'
 temporary folder and deletes it after loading, so one build deleted the other's file. The earlier
 runs in the work tree had passed by their timing.
 
-Fix: layout/mahlok_core.py gives the library a temporary folder of its own for each run and removes
-it at exit. Four builds started together all finish.
+Fix: the layout script gives the library a temporary folder of its own for each run and removes
+it at exit (now in layout/drawing.py, which the three cell scripts share). Four builds started together all finish.
 
 Model records that found two hot runs
 -------------------------------------
@@ -247,3 +247,35 @@ model_transimpedance_low and left a second folder, tt_rng_1_temp_125.0, beside t
 Fix: mahlok/records.py takes the records from the main range's folder and leaves out those of the
 second range; ``tests/test_records.py`` holds both cases. The report step, run again on the same
 runs, gave a largest trimmed offset of 0.893 mV over 20,000 model parts.
+
+pb current lost to the finger split of the nb mirror
+----------------------------------------------------
+
+The first cut of the drawn bias block split the reference diode into two 1.25 um fingers, its
+2x mirror to the pb diode into four and the pb diode into two of 4 um, so that they could be
+interdigitated. The sizes in the netlist followed (``ng=``). At tt the trim span fell from 31.1 to
+27.0 mV (trim bench, bias block as schematic, ``--samples 0``), so every PMOS source mirrored from pb
+ran about 12% low. On a copy with the 5 um mirror device split into two 2.5 um fingers and the rest
+as before, the operating bench showed pb at 22.0 uA instead of 24.9 uA: the single wide device had
+carried more than twice the diode's current through its width as well as its drain voltage, and
+with matched fingers only the drain voltage was left. Splitting the pb diode also changed its
+finger width from the 8 um of the core's tail fingers.
+
+Fix: the pb diode stays one 8 um finger. The nb mirror uses a 0.625 um finger as its unit: four for
+the reference diode, nine for the pb mirror and two for the vb2 sink, placed symmetrically about
+the row's centre finger. pb is 24.4 uA at tt (operating bench on a copy with the bias block as
+schematic), 2% under the earlier single devices, and the supply current is 0.801 mA (supply bench,
+``make signoff``).
+
+Metal1 notch and off-grid stubs on narrow dummies
+-------------------------------------------------
+
+The first DRC run of the drawn trim DAC found 32 M1.b errors at its dummy units, whose fingers are
+0.7 um wide. A dummy's source stub stopped at half the finger width and its shorting plate started
+0.3 um under the top, which leaves a notch under 0.18 um for widths between 0.6 and 0.96 um. The core
+has no dummy in that range. The bias block's 0.625 um nb mirror then gave 128 off-grid Metal1
+shapes, because half of 0.625 um is not on the 5 nm grid.
+
+Fix: layout/drawing.py runs the dummy's stub on up to its plate for those widths, and snaps the
+start of every source and drain stub down to the 5 nm grid. The core's GDS is unchanged by either
+(compared shape by shape before and after), and both new cells pass the kit's DRC deck.

@@ -170,7 +170,7 @@ def write_report(path, args, carlo, predicted, measured, spectra, failures):
         "",
         "These records come from the Python model, with parameters taken from block runs of the model bench",
         f"at tt: ``{args.model_command}``, {len(carlo['table'])} fixed-seed mismatch samples, the blocks as",
-        "schematics. The transistor figures beside them come from the extracted core in the same runs and",
+        "schematics. The transistor figures beside them come from the three extracted cells in the same runs and",
         f"from ``{args.trim_command}``. The model parts are drawn with numpy's default generator, seed {SEED}.",
         "",
         "Offset after trim",
@@ -215,7 +215,7 @@ def write_report(path, args, carlo, predicted, measured, spectra, failures):
         f"Of the {len(worst)} model parts, {above} ({above / len(worst) * 100:.3f} %) exceed the specification's "
         f"{LIMIT_MV:g} mV and {carlo['failed']} fail the production trim's verification. The block runs and the "
         "front end share each sample's seed but not its draws, since ngspice draws the mismatch of each device in "
-        "the order the netlist gives them, and the extracted core splits every device into its fingers. The model "
+        "the order the netlist gives them, and the extracted cells split every device into its fingers. The model "
         "and the transistors are therefore compared as populations, not sample by sample. The model judges three "
         "temperatures and the transistors 34.",
         "",
@@ -263,7 +263,7 @@ def plot_offset(path, carlo, predicted, measured, args):
     axes.hist(carlo["worst"], bins=bins, density=True, alpha=0.6,
               label=f"model, {len(carlo['worst'])} parts from schematic block runs")
     axes.hist(measured, bins=bins, density=True, histtype="step", linewidth=2,
-              label=f"transistors, extracted core, {len(measured)} samples")
+              label=f"transistors, extracted cells, {len(measured)} samples")
     axes.hist(predicted, bins=bins, density=True, histtype="step", linestyle="--", linewidth=1.5,
               label=f"model, the {len(predicted)} block-run samples")
     axes.axvline(LIMIT_MV, color="red", linestyle=":", label="specification, 3 mV")
@@ -282,7 +282,7 @@ def plot_noise(path, spectra, args):
     for label, (f, density, parts, front) in spectra.items():
         line, = axes.loglog(f, density * 1e12, label=f"model, schematic block runs, {label}")
         axes.loglog(front.noise_f, front.noise * 1e12, linestyle="--", color=line.get_color(),
-                    label=f"transistors, extracted core, {label}")
+                    label=f"transistors, extracted cells, {label}")
     f, _, parts, _ = next(iter(spectra.values()))
     for name, density in parts.items():
         axes.loglog(f, density * 1e12, linestyle=":", linewidth=1, label=f"model part: {name}, {next(iter(spectra))}")

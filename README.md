@@ -30,19 +30,20 @@ The product top `mahlok` (spice/mahlok.spice) instantiates the bias block, the t
 `mahlok_core` (spice/mahlok_core.spice), and ties gp to sp, gn to sn and cmo to cmg. The core's four
 children are one file each: the OTA (spice/ota.spice), the feedback network with the range switches
 (spice/feedback.spice), the CMFB (spice/cmfb.spice) and the anti-lockup pair (spice/antilock.spice).
-The core is drawn by layout/mahlok_core.py as one flat cell, and every bench that instantiates it
-runs on its extracted netlist. The bias block (spice/bias.spice) and the trim DAC
-(spice/trimdac.spice) stay schematic. The datasheet, doc/datasheet.rst, holds the pins, the
+The core, the bias block (spice/bias.spice) and the trim DAC (spice/trimdac.spice) are drawn by
+layout/mahlok_core.py, layout/mahlok_bias.py and layout/mahlok_trimdac.py, one flat cell each, and
+every bench runs on their extracted netlists. The top stays a netlist with estimated wire loads on
+the nets between the three cells. The datasheet, doc/datasheet.rst, holds the pins, the
 operating conditions, the electrical characteristics of both ranges over the corners and mismatch
 runs, the Python model, the production trim and the typical curves.
 
 ## Results
 
-Figures come from one `make signoff` run, which runs `signoff run` on signoff/mahlok.toml and
-signoff/core.toml, on the circuit and layout as committed. The view column says where each comes
-from: "extracted" rows run the whole front end with the core's extracted netlist and the bias block
-and trim DAC as schematic, "schematic" rows come from the operating bench, which wires the core's
-schematic itself to reach its inner devices, and "model" rows come from the Python model with its
+Figures come from one `make signoff` run, which runs `signoff run` on the four configurations in
+signoff/, on the circuit and layout as committed. The view column says where each comes from:
+"extracted" rows run the whole front end with the extracted netlists of its three drawn cells,
+"schematic" rows come from the operating bench, which wires the core's schematic itself to reach
+its inner devices (with the drawn bias block and trim DAC), and "model" rows come from the Python model with its
 parameters from block runs at the corner. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C),
 slow_hot (ss, 1.08 V, 125 C), fast_hot (ff, 1.32 V, 125 C). A dash marks a corner at which the row
 is not judged. The second range's rows, named with `_low`, run the same benches with rng high.
@@ -52,32 +53,32 @@ is not judged. The second range's rows, named with `_low`, run the same benches 
 | pulse_typical | 7.5 to 12.5 kOhm | extracted | 9.92 | – | – | – | met |
 | pulse | 7.5 to 12.5 kOhm | extracted | 9.92 | 10.8 | 11.1 | 9.10 | met |
 | transimpedance | 7.5 to 12.5 kOhm | extracted | 9.92 | 10.8 | 11.1 | 9.10 | met |
-| bandwidth | at least 10 MHz | extracted | 22.0 | 18.6 | 17.3 | 25.7 | met |
-| bandwidth_drawn (core) | at least 10 MHz | extracted | 22.0 | 18.6 | 17.3 | 25.7 | met |
+| bandwidth | at least 10 MHz | extracted | 22.0 | 18.6 | 17.3 | 25.8 | met |
+| bandwidth_drawn (core) | at least 10 MHz | extracted | 22.0 | 18.6 | 17.3 | 25.8 | met |
 | crossings | exactly 1 | extracted | 1 | 1 | 1 | 1 | met |
-| crossing_slope | at most 1 | extracted | 0.032 | 0.063 | 0.045 | 0.020 | met |
+| crossing_slope | at most 1 | extracted | 0.0313 | 0.0577 | 0.0446 | 0.0200 | met |
 | rail_crossings | 0 | extracted | 0 | 0 | 0 | 0 | met |
 | bare_rail_crossings | at least 1 | extracted | 1 | 1 | 1 | 1 | met |
-| phase_margin_dm | at least 50 deg | extracted | 73.7 | 80.2 | 72.0 | 66.1 | met |
-| phase_margin_cm | at least 45 deg | extracted | 65.3 | 67.1 | 65.8 | 60.4 | met |
-| wakeup | at most 1000 ns | extracted | 164 | 201 | 175 | 139 | met |
-| wakeup_fast (stretch) | at most 300 ns | extracted | 164 | 201 | 175 | 139 | met |
-| noise | at most 20 nA | extracted | 6.25 (27 C), 7.20 (125 C) | – | – | – | met |
-| trim_span | at least 20 mV | extracted | 27.2 | 28.7 | 25.4 | 24.6 | met |
-| offset_trimmed | at most 3 mV | extracted | 0.58, worst of 40 samples | – | – | – | met |
-| supply_active | at most 1.2 mA | extracted | 0.816 | – | – | – | met |
-| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 0.806 | met |
-| model_bandwidth | at most 10 % | model | 0.83 | 0.86 | 0.99 | 0.70 | met |
+| phase_margin_dm | at least 50 deg | extracted | 73.2 | 78.9 | 71.8 | 66.2 | met |
+| phase_margin_cm | at least 45 deg | extracted | 65.2 | 67.3 | 65.8 | 60.8 | met |
+| wakeup | at most 1000 ns | extracted | 170 | 213 | 181 | 142 | met |
+| wakeup_fast (stretch) | at most 300 ns | extracted | 170 | 213 | 181 | 142 | met |
+| noise | at most 20 nA | extracted | 6.37 (27 C), 7.29 (125 C) | – | – | – | met |
+| trim_span | at least 20 mV | extracted | 30.6 | 30.9 | 29.3 | 29.2 | met |
+| offset_trimmed | at most 3 mV | extracted | 0.530, worst of 40 samples | – | – | – | met |
+| supply_active | at most 1.2 mA | extracted | 0.801 | – | – | – | met |
+| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 0.789 | met |
+| model_bandwidth | at most 10 % | model | 0.825 | 0.836 | 1.01 | 0.756 | met |
 | pulse_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.76 | 2.80 | 2.28 | met |
-| transimpedance_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.74 | 2.79 | 2.28 | met |
-| bandwidth_low | at least 10 MHz | extracted | 52.4 | 46.0 | 39.7 | 58.6 | met |
+| transimpedance_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.73 | 2.79 | 2.28 | met |
+| bandwidth_low | at least 10 MHz | extracted | 52.1 | 45.3 | 39.5 | 58.8 | met |
 | crossings_low | exactly 1 | extracted | 1 | 1 | 1 | 1 | met |
 | rail_crossings_low | 0 | extracted | 0 | 0 | 0 | 0 | met |
-| phase_margin_dm_low | at least 50 deg | extracted | 67.6 | 73.6 | 68.0 | 61.2 | met |
-| phase_margin_cm_low | at least 45 deg | extracted | 64.8 | 66.5 | 65.4 | 60.0 | met |
-| wakeup_low | at most 1000 ns | extracted | 164 | 201 | 174 | 138 | met |
-| range_switch | at most 1000 ns | extracted | 19.4 | 21.7 | 25.2 | 18.1 | met |
-| model_bandwidth_low | at most 10 % | model | 1.00 | 0.33 | 0.48 | 1.57 | met |
+| phase_margin_dm_low | at least 50 deg | extracted | 67.2 | 72.5 | 67.8 | 61.2 | met |
+| phase_margin_cm_low | at least 45 deg | extracted | 64.8 | 66.8 | 65.4 | 60.4 | met |
+| wakeup_low | at most 1000 ns | extracted | 169 | 213 | 180 | 141 | met |
+| range_switch | at most 1000 ns | extracted | 19.3 | 21.8 | 25.4 | 17.8 | met |
+| model_bandwidth_low | at most 10 % | model | 0.908 | 0.298 | 0.381 | 1.37 | met |
 
 The project adds its own rows in signoff/mahlok.toml for the cases of its design review
 (doc/design_review.rst), and holds the rows where matching matters over 40 fixed-seed samples at
@@ -85,62 +86,101 @@ the corners where they are worst:
 
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| wakeup_reference | at most 20 mV | extracted | 4.75 | 5.94 | 4.21 | 1.68 | met |
-| wakeup_preset | at most 50 mV | extracted | 0.15 | below 0.001 | 1.91 | 26.9 | met |
+| wakeup_reference | at most 20 mV | extracted | 4.91 | 6.73 | 4.40 | 1.57 | met |
+| wakeup_preset | at most 50 mV | extracted | 0.150 | below 0.001 | 1.90 | 26.8 | met |
 | bare_vcmref_shift | at most 5 mV | extracted | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
-| antilock_strength | at least 2 | schematic | 6.94 | 6.44 | 6.73 | 7.40 | met |
-| antilock_share | at most 10 % | schematic | 0.06 | 0.97 | 2.42 | 0.01 | met |
-| output_headroom | at least 30 mV | schematic | 150 | 127 | 66.8 | 65.5 | met |
-| wakeup_reference_mismatch | at most 20 mV, 40 samples | extracted | – | 13.8 | – | 8.96 | met |
-| output_headroom_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 63.1 | met |
-| offset_trimmed_fast_hot | at most 3 mV, 40 samples | extracted | – | – | – | 0.88 | met |
-| offset_trimmed_slow_cold | at most 3 mV, 40 samples | extracted | – | 0.50 | – | – | met |
+| antilock_strength | at least 2 | schematic | 6.37 | 5.03 | 6.12 | 7.77 | met |
+| antilock_share | at most 10 % | schematic | 0.0685 | 1.40 | 2.87 | 0.0119 | met |
+| output_headroom | at least 30 mV | schematic | 149 | 128 | 65.1 | 66.4 | met |
+| wakeup_reference_mismatch | at most 20 mV, 40 samples | extracted | – | 12.8 | – | 6.66 | met |
+| output_headroom_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 63.0 | met |
+| offset_trimmed_fast_hot | at most 3 mV, 40 samples | extracted | – | – | – | 0.566 | met |
+| offset_trimmed_slow_cold | at most 3 mV, 40 samples | extracted | – | 0.514 | – | – | met |
 | crossings_mismatch | exactly 1, 40 samples | extracted | – | 1 | – | 1 | met |
 | rail_crossings_mismatch | 0, 40 samples | extracted | – | 0 | – | 0 | met |
-| wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 219 | – | – | met |
+| wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 223 | – | – | met |
 | trim_verified | 1, 40 samples | extracted | 1 | – | – | – | met |
 | model_transimpedance | 7.5 to 12.5 kOhm | model | 9.92 | 10.8 | 11.1 | 9.10 | met |
-| noise_low | at most 40 nA | extracted | 16.2 (27 C), 19.3 (125 C) | – | – | – | met |
-| offset_trimmed_low | at most 3 mV, 40 samples | extracted | – | 2.02 | – | 1.96 | met |
-| output_headroom_low | at least 30 mV | schematic | 156 | 131 | 70.3 | 49.9 | met |
-| output_headroom_low_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 47.0 | met |
-| crossing_slope_low | at most 1 | extracted | 0.032 | 0.063 | 0.045 | 0.020 | met |
+| noise_low | at most 40 nA | extracted | 16.3 (27 C), 19.3 (125 C) | – | – | – | met |
+| offset_trimmed_low | at most 3 mV, 40 samples | extracted | – | 2.26 | – | 2.00 | met |
+| output_headroom_low | at least 30 mV | schematic | 156 | 133 | 69.9 | 51.3 | met |
+| output_headroom_low_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 47.4 | met |
+| crossing_slope_low | at most 1 | extracted | 0.0313 | 0.0577 | 0.0446 | 0.0200 | met |
 | bare_rail_crossings_low | at least 1 | extracted | 1 | 1 | 1 | 1 | met |
 | model_transimpedance_low | 1.875 to 3.125 kOhm | model | 2.50 | 2.73 | 2.79 | 2.28 | met |
+| trim_zero_split | at most 0.2 mV | extracted | – | – | – | 0.077 | met |
+| wakeup_150 (stretch) | at most 150 ns | extracted | 170 | 213 | 181 | 142 | missed at three corners, gates nothing |
 
 The trimmed offset of the second range keeps the code that the production trim picked in the main
 range at 27 C. The second-range rows at fast_hot over mismatch use the operating bench at 80 uA.
 
-The drawn core has zero errors in the kit's DRC deck and matches its schematic in LVS
-(signoff/core.toml). It covers 26,327 um2 (mahlok_core.area_um2 in `signoff run signoff/core.toml`).
-The project's own rule script (layout/rules.py) measures LU.b at every point of N+ outside a well
-(worst 13.0 um from a tie, against 20 um) and the wide-line spacing rules of Metal1 to Metal5 and
-TopMetal2 on the same GDS, all met.
+trim_zero_split is the output moved by the sign bit at magnitude 0, which the dc bench prints from
+two operating points of one run. wakeup_150 is a stretch row of the project beyond the
+specification, and it is not met: at slow_cold the outputs leave VDD only about 100 ns after the
+enable edge, while pb settles and the anti-lockup branch pulls the first stage up (datasheet,
+section What is not covered).
+
+## Drawn cells
+
+Each drawn cell has a configuration of kind analog that runs the kit's DRC deck, LVS and
+extraction on it, checks its LEF abstract, and holds one locked row with that cell extracted and
+the other cells as schematic. The LEF abstracts of the bias block and the trim DAC are written by
+Magic (`make lef`, layout/lef.tcl) into build/lef/, with every pin on its Metal3 column and the rest
+of each metal layer as one obstruction.
+
+| cell | configuration | area | DRC | LVS | row | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| mahlok_core | signoff/core.toml | 26,327 um2 | 0 errors | match | bandwidth_drawn, at least 10 MHz | 22.0 | 18.6 | 17.3 | 25.8 |
+| mahlok_bias | signoff/bias.toml | 2,251 um2 | 0 errors | match | wakeup_drawn, at most 1000 ns | 164 | 203 | 175 | 138 |
+| mahlok_trimdac | signoff/trimdac.toml | 8,186 um2 | 0 errors | match | trim_span_drawn, at least 20 mV | 30.6 | 30.9 | 29.3 | 29.2 |
+
+The areas are CELL.area_um2 of the same runs. The project's own rule script (layout/rules.py,
+`make rules`) measures LU.b at every point of N+ outside a well and the wide-line spacing rules of
+Metal1 to Metal5 and TopMetal2 on the three GDS files, all met: the farthest N+ lies 13.0 um from a
+substrate tie in the core, 4.6 um in the bias block and 4.5 um in the trim DAC, against 20 um.
+
+The bias block holds the nb mirror in one NMOS row, its 0.625 um fingers placed symmetrically about
+the centre finger (4 for the reference diode, 9 for the pb mirror, 2 for the vb2 sink), the pb
+diode, switches and enable inverter in a PMOS row, the vb2 diode in a well of its own on vbs, and the
+vcmref divider's 12 rhigh units with the lower four at positions 2, 4, 7 and 9 so that both halves
+share one centroid. The trim DAC's 31 unit sources lie in one well as a 5 by 7 common-centroid
+array, bit 0 in the centre, inside a ring of dummies.
 
 ![drawn core](doc/mahlok_core.png)
+
+![drawn bias block](doc/mahlok_bias.png)
+
+![drawn trim DAC](doc/mahlok_trimdac.png)
+
+The trim span is thinnest at slow MOS, 125 C and 1.08 V with fast resistors, a point that none of
+the four corners holds. `make span-record` runs the trim bench there (corner slow_hot_bcs of
+signoff/records/span.toml) over 40 samples on the three drawn cells, outside CI: the smaller
+full-scale side is 22.99 to 25.12 mV, against the design's 22 mV.
 
 The short benches were also run once, outside CI, at six crossings of the ranges (slow MOS with
 fast passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at
 1.32 V), before the second range was built. doc/crossings.rst holds every figure, written by
-`make crossings`. It has not been run again with the second range.
+`make crossings`. It has not been run again since, with the second range or with the bias block and
+trim DAC drawn.
 
-Both configurations end in SIGNOFF PASS. signoff/pending, which `make test` prints, lists only
-the bias block and the trim DAC, which are not drawn yet and whose configurations do not exist.
+All four configurations end in SIGNOFF PASS, and signoff/pending, which `make test` prints, is
+empty.
 
 ## Faults
 
 | fault | configuration | slip | must fail |
 |---|---|---|---|
-| vb2_switch_on_vb2_loopbreak | signoff/mahlok.toml | the vb2 generator's enable switch has its drain on vb2, so vb2 sits at VDD (tests/faults/vb2_switch_on_vb2.patch) | rail_crossings |
+| vb2_switch_on_vb2_loopbreak | signoff/mahlok.toml | the vb2 generator's enable switch has its drain on vb2, so vb2 sits at VDD, written in the netlist and drawn in the bias block's layout script (tests/faults/vb2_switch_on_vb2.patch), the GDS rebuilt by `make gds` | rail_crossings |
 | vb2_switch_on_vb2_wakeup | signoff/mahlok.toml | the same patch | wakeup |
 | rf_at_half_length | signoff/mahlok.toml | both feedback resistors written and drawn at 19.15 um for 38.3 um (tests/faults/rf_at_half_length.patch), the GDS rebuilt by `make gds` | model_transimpedance |
 | range_resistor_to_own_side | signoff/mahlok.toml | each range resistor written and drawn to the summing node of its own side, so the second range feeds back positively (tests/faults/range_resistor_to_own_side.patch), the GDS rebuilt by `make gds` | transimpedance_low |
 | input_pair_gated_from_one_side | signoff/core.toml | input device M2 gated from gp in the layout script (tests/faults/input_pair_gated_from_one_side.patch), the GDS rebuilt by `make gds` | lvs |
+| dac_unit_on_wrong_bit | signoff/trimdac.toml | one unit of bit 2 drawn on bit 3 in the DAC's array map (tests/faults/dac_unit_on_wrong_bit.patch), the GDS rebuilt by `make gds` | lvs |
 
 ## Use
 
 The flow needs ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT, KLayout's Python module in
-$PYTHON_EXE (for the layout script and its picture), Python 3.11 with the packages of
+$PYTHON_EXE (for the layout scripts and their pictures), Magic (for the LEF abstracts), Python 3.11 with the packages of
 requirements.txt (numpy, pytest, the klayout package for the rule script, matplotlib for the
 plots), and `signoff`, the project's sign-off tool. Only a last
 line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item is
@@ -149,15 +189,17 @@ on signoff/pending.
 | command | what it does |
 |---|---|
 | `make` | builds the GDS, runs every bench on the whole front end at tt and prints its figures (build/tt/) |
-| `make gds` | draws the core into build/gds/mahlok_core.gds |
-| `make rules` | runs the project's own LU.b and wide-line spacing checks on that GDS |
-| `make plot-layout` | writes doc/mahlok_core.png from the GDS |
+| `make gds` | draws the three cells into build/gds/ (mahlok_core.gds, mahlok_bias.gds, mahlok_trimdac.gds) |
+| `make lef` | writes the LEF abstracts of the bias block and the trim DAC into build/lef/ with Magic |
+| `make rules` | runs the project's own LU.b and wide-line spacing checks on the three GDS files |
+| `make plot-layout` | writes doc/mahlok_core.png, doc/mahlok_bias.png and doc/mahlok_trimdac.png from the GDS files |
+| `make span-record` | runs the trim bench at slow MOS, 125 C, 1.08 V and fast resistors over 40 samples (outside CI, about 2 minutes) |
 | `make plots` | runs the benches through `signoff sim` and writes the datasheet's plots, doc/plot_*.png (outside CI, about 15 minutes) |
 | `make model-records` | runs the model bench and the trim bench over 40 mismatch samples and writes doc/model_records.rst with its plots (outside CI, about 5 minutes) |
 | `make characteristics` | writes the datasheet's characteristics tables from the results of the last `make signoff` |
 | `python3 -m mahlok.trim --offsets FILE` | runs the production trim on a part's measured offsets, one `code offset_mv` pair a line; exit 0 pass, 1 fail, 2 unreadable |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI, a few minutes) |
-| `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
+| `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS files and LEF abstracts and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
 The targets that draw plots need matplotlib, so run them with the virtual environment that
 .ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command;
@@ -174,8 +216,8 @@ runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second
 | spice/ | the six leaf cells, mahlok_core and mahlok |
 | benches/ | ngspice decks: pulse, dc, ac, loopbreak, stb, wakeup, noise, supply, operating, range |
 | mahlok/ | loop-break analyser, Tian loop-gain analysis, the ngspice driver that the command benches share, production trim (search, verification, offsets-file reader) and the trim command bench, the Python model, its block runs and command bench, and the model records |
-| layout/ | the core's layout script, its picture script and the project's own rule script |
+| layout/ | the layout scripts of the three cells and the drawing primitives they share (drawing.py), the Magic script for the LEF abstracts, the picture script and the project's own rule script |
 | crossings/ | the runs at the crossings of the ranges |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the two configurations, the four copied limits files (the front end, the drawn core, and the bias block and trim DAC, which no configuration includes yet) and the pending list |
-| doc/ | datasheet with its plots and their scripts, model records, design review, design failures, crossing runs and the layout picture |
+| signoff/ | the four configurations (the front end, the drawn core, bias block and trim DAC), the four copied limits files, the pending list, and in records/ the configuration of the trim span's record |
+| doc/ | datasheet with its plots and their scripts, model records, design review, design failures, crossing runs and the layout pictures |
