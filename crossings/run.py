@@ -200,7 +200,9 @@ def read_results(report, values, configuration):
     results = {}
     for row in configuration["spec"]:
         for corner in configuration["corner"]:
-            found = values.get((row["name"], corner["name"]), [])
+            # a row with at = {...} records its figures at places such as 'sf_cold rng=1'
+            found = [figure for (name, where), figures in values.items()
+                     if name == row["name"] and where.split()[:1] == [corner["name"]] for figure in figures]
             results[(row["name"], corner["name"])] = {
                 "text": ", ".join(format_number(value) for value, _ in found) or "no figure",
                 "netlists": {netlist for _, netlist in found},
@@ -241,8 +243,11 @@ def drawn_text(configuration):
     drawn = [cell["name"] for cell in cells if cell.get("layout")]
     if not drawn:
         return "Every block runs from its schematic."
-    return (f"{', '.join(drawn)} runs from its layout, extracted; every other block, and any bench that "
-            "wires a block's schematic itself, runs from the schematic.")
+    if len(drawn) == 1:
+        return (f"{drawn[0]} runs from its layout, extracted; every other block, and any bench that "
+                "wires a block's schematic itself, runs from the schematic.")
+    return (f"{', '.join(drawn[:-1])} and {drawn[-1]} run from their layouts, extracted; every other block, and "
+            "any bench that wires a block's schematic itself, runs from the schematic.")
 
 
 def write_report(configuration, results, skipped, verdict):

@@ -831,5 +831,6 @@ What is not covered
   switch and its Rl (about 60 um at 0.3 um) adds some tens of Ohm in series with Rl + Ron, which
   the second range's transimpedance rows do not see. Its effect is about 1% of Rl + Ron, inside
   the window of 1.875 to 3.125 kOhm.
-- The range crossings of doc/crossings.rst were run before the second range was built and have
-  not been run again.
+- The range crossings of doc/crossings.rst (``make crossings``, both ranges, three cells extracted)
+  leave out the rows that are judged over mismatch, at one corner only, or by the trim and model
+  benches. Every row that ran there was met, except the stretch row wakeup_150.

@@ -115,3 +115,21 @@ def test_report_names_the_drawn_cells_from_the_configuration():
     assert run.drawn_text(drawn).startswith("mahlok_core runs from its layout, extracted")
     assert run.drawn_text({"cell": [{"name": "mahlok_core", "layout": ""}]}) == "Every block runs from its schematic."
     assert run.drawn_text({}) == "Every block runs from its schematic."
+
+
+def test_figures_of_a_row_at_a_parameter_are_found():
+    configuration = {"corner": [{"name": "sf_cold"}, {"name": "fs_cold"}],
+                     "spec": [{"name": "bandwidth_low", "figure": "ac.bw_mhz", "min": 10, "at": {"rng": 1}}]}
+    values = run.read_values("row,where,value,unit,netlist\n"
+                             "bandwidth_low,sf_cold rng=1,45.5,MHz,configured\n"
+                             "bandwidth_low,fs_cold rng=1,41.25,MHz,configured\n")
+    report = {"checks": {"spec": {"items": [{"name": "bandwidth_low", "status": "pass"}]}}}
+    results = run.read_results(report, values, configuration)
+    assert results[("bandwidth_low", "sf_cold")]["text"] == "45.5"
+    assert results[("bandwidth_low", "fs_cold")]["text"] == "41.25"
+
+
+def test_report_names_several_drawn_cells():
+    drawn = {"cell": [{"name": "mahlok_core", "layout": "a.gds"}, {"name": "mahlok_bias", "layout": "b.gds"},
+                      {"name": "mahlok_trimdac", "layout": "c.gds"}]}
+    assert run.drawn_text(drawn).startswith("mahlok_core, mahlok_bias and mahlok_trimdac run from their layouts")

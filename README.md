@@ -157,11 +157,11 @@ the four corners holds. `make span-record` runs the trim bench there (corner slo
 signoff/records/span.toml) over 40 samples on the three drawn cells, outside CI: the smaller
 full-scale side is 22.99 to 25.12 mV, against the design's 22 mV.
 
-The short benches were also run once, outside CI, at six crossings of the ranges (slow MOS with
-fast passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at
-1.32 V), before the second range was built. doc/crossings.rst holds every figure, written by
-`make crossings`. It has not been run again since, with the second range or with the bias block and
-trim DAC drawn.
+The short benches were also run outside CI at six crossings of the ranges (slow MOS with fast
+passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at 1.32 V),
+in both ranges with the three cells drawn. doc/crossings.rst holds every figure, written by
+`make crossings`. Every row that ran there was met, except the stretch row wakeup_150 (132 to
+196 ns). The trim span's thinnest point is recorded by `make span-record`, above.
 
 All four configurations end in SIGNOFF PASS, and signoff/pending, which `make test` prints, is
 empty.
