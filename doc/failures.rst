@@ -279,3 +279,14 @@ shapes, because half of 0.625 um is not on the 5 nm grid.
 Fix: layout/drawing.py runs the dummy's stub on up to its plate for those widths, and snaps the
 start of every source and drain stub down to the 5 nm grid. The core's GDS is unchanged by either
 (compared shape by shape before and after), and both new cells pass the kit's DRC deck.
+
+Crossing report that found no figure for the second range
+---------------------------------------------------------
+
+``make crossings`` with the second range's rows in place wrote "no figure" beside a verdict of met
+for every row with rng high, at all six crossings. signoff records such a row's figures at places
+named like "sf_cold rng=1", and crossings/run.py looked them up by the crossing's name alone.
+
+Fix: the report takes every place of a row whose first word is the crossing, and
+tests/test_crossings.py holds a row at rng = 1. The report was written again from the same run, and
+all second-range rows read their figures.
