@@ -823,8 +823,10 @@ What is not covered
   after the edge, the outputs held at VDD until about 100 ns after it while the anti-lockup branch pulls the
   first stage up, and their slew and settling to 5 mV after that. vcmref reaches its value within
   10 ns and then dips by 15 mV while the outputs slew past the CMFB, which is what its printed
-  settling time of 166 ns measures. The time is therefore in the common-mode pull-in of the drawn
-  core and in pb, which has no enable-time boost yet, not in the divider.
+  settling time of 166 ns measures. A trial on a copy of the top with a 1.9 pF MIM from enb to pb,
+  which pulls pb down at the edge, gave 194 ns instead of 213 ns at slow_cold (outside the tree).
+  The time is therefore mostly in the common-mode pull-in of the drawn core, about 20 ns in pb,
+  and not in the divider.
 - The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from
   above through openings in the Metal3 obstruction. No pin reaches the cell's edge.
 - The cells are extracted with capacitance only. The Metal2 and Metal3 wiring between each range

@@ -117,8 +117,8 @@ range at 27 C. The second-range rows at fast_hot over mismatch use the operating
 trim_zero_split is the output moved by the sign bit at magnitude 0, which the dc bench prints from
 two operating points of one run. wakeup_150 is a stretch row of the project beyond the
 specification, and it is not met: at slow_cold the outputs leave VDD only about 100 ns after the
-enable edge, while pb settles and the anti-lockup branch pulls the first stage up (datasheet,
-section What is not covered).
+enable edge, while the anti-lockup branch pulls the first stage up, and a faster pb restart gained
+20 ns in a trial (datasheet, section What is not covered).
 
 ## Drawn cells
 
