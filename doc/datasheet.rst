@@ -673,8 +673,9 @@ open loop with its bias, CMFB and anti-lockup pair and 0.5 pF on each output, cl
 through 10 MOhm and 1 F (ota.sp), the feedback network alone (feedback.sp) and the trim DAC with
 its bias at every code (dac.sp). In the second range the feedback run has rng high, so its Rf is
 Rf || (Rl + Ron) and its shunt capacitances include the switch turned on. The bench reads the range
-from SIGNOFF_RNG, which signoff sets for the rows that name rng, and runs the main range without it. The blocks are schematics, so the model leaves out the drawn
-cells' wiring. The bench then runs the whole front end with the three cells extracted at the same corner
+from SIGNOFF_RNG, which signoff sets for the rows that name rng, and runs the main range without it. The core's four blocks run as schematics, so the model leaves out the
+core's wiring. The bias block and the trim DAC are cells of their own in the extraction, so the
+block runs use their extracted netlists. The bench then runs the whole front end with the three cells extracted at the same corner
 (front_end.sp) and prints the model's figures beside it. The parameters it used are printed at the
 top of the bench's log (build/signoff/mahlok/spec/model/CORNER/command.log, CORNER_rng_1 for the
 second range). In ``make signoff`` the model's bandwidth agrees with the transistors' to within 1.0%
@@ -689,7 +690,7 @@ Production trim
 ---------------
 
 The DAC's step is 0.99 mV of output offset at tt (0.20 uA a unit, from the model bench's DAC block
-run in ``make signoff``), and the smaller full-scale side is at least 29.2 mV at every corner (trim
+run on the extracted DAC in ``make signoff``), and the smaller full-scale side is at least 29.2 mV at every corner (trim
 bench, three cells extracted, same run). The span is thinnest at slow MOS, 125 C and 1.08 V with
 fast resistors, which none of the four corners holds. ``make span-record`` runs the trim bench there,
 at the corner slow_hot_bcs defined in signoff/records/span.toml, over 40 samples on the three drawn
@@ -813,18 +814,19 @@ What is not covered
   degrees for the common-mode loop at tt, slow_cold, slow_hot and fast_hot. With ``--at rng=1`` the
   same command gives 69.1, 75.0, 69.3 and 62.8 degrees, and 68.7, 70.4, 69.4 and 64.3 degrees. These
   runs are outside CI.
-- The model takes its blocks as schematics and leaves out the core's wiring capacitance. Its
+- The model takes the core's blocks as schematics and leaves out the core's wiring capacitance. Its
   mismatch draws are not those of the transistor runs of the same seed, because ngspice draws each
   device's mismatch in netlist order and the extracted cells split devices into fingers. The model
   and the transistors are therefore compared as populations over the mismatch runs.
 - Wake-up within 150 ns, an own stretch row beyond the specification, is missed at three corners
-  (170, 213, 181 and 142 ns, ``make signoff``). A wake-up run at slow_cold from VDD that also wrote
+  (170, 213, 181 and 142 ns, ``make signoff``, three cells extracted). A wake-up run at slow_cold from VDD that also wrote
   enb, pb, vcmref, nb and vb2 (outside the tree) shows pb within 25 mV of its value about 60 ns
   after the edge, the outputs held at VDD until about 100 ns after it while the anti-lockup branch pulls the
   first stage up, and their slew and settling to 5 mV after that. vcmref reaches its value within
   10 ns and then dips by 15 mV while the outputs slew past the CMFB, which is what its printed
   settling time of 166 ns measures. A trial on a copy of the top with a 1.9 pF MIM from enb to pb,
-  which pulls pb down at the edge, gave 194 ns instead of 213 ns at slow_cold (outside the tree).
+  which pulls pb down at the edge, gave 194 ns instead of 213 ns at slow_cold (``signoff sim`` of
+  the wakeup bench on that copy, three cells extracted, outside the tree).
   The time is therefore mostly in the common-mode pull-in of the drawn core, about 20 ns in pb,
   and not in the divider.
 - The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from

@@ -293,8 +293,9 @@ from ``make signoff`` with the three cells extracted, except where another run i
      - The vb2 fault patches the netlist and the layout script's device table alike (the switch's
        drain on vb2, and a vb2 track in the PMOS row), with ``build = "make gds"``, so LVS still
        matches and the extracted bias block carries the slip.
-     - Faults vb2_switch_on_vb2_loopbreak (crossings 3 and rail_crossings 1 at tt) and
-       vb2_switch_on_vb2_wakeup (settle_ns 3000 at slow_cold), signoff/mahlok.toml.
+     - Faults vb2_switch_on_vb2_loopbreak and vb2_switch_on_vb2_wakeup, signoff/mahlok.toml.
+       ``signoff sim`` on a patched copy, three cells extracted, gives crossings 3 and
+       rail_crossings 1 at tt (loopbreak bench) and settle_ns 3000 at slow_cold (wakeup bench).
    * - 14
      - The operating bench read the currents of the pb diode, the vb2 diode and the vcmref switch
        by name, which extraction renames once the bias block is drawn, so ngspice would void

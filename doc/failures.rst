@@ -290,3 +290,14 @@ named like "sf_cold rng=1", and crossings/run.py looked them up by the crossing'
 Fix: the report takes every place of a row whose first word is the crossing, and
 tests/test_crossings.py holds a row at rng = 1. The report was written again from the same run, and
 all second-range rows read their figures.
+
+Bias current read with the wrong sign
+-------------------------------------
+
+The operating bench, once it read the drawn bias block's current at the block's own supply pin,
+printed i_bias = -40.5 uA at tt, and the remainder of the supply current after the named branches
+came out 81 uA instead of about zero (``signoff sim signoff/mahlok.toml operating --corner tt``).
+The zero-volt source runs from vdd to the block's pin, and ngspice counts a source's current as
+flowing into its positive node, so the block's current is +i(vbias), not its negative.
+
+Fix: benches/operating.sp reads i(vbias) as it is. The bench prints 40.5 uA for the bias block at tt.
