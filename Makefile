@@ -1,10 +1,10 @@
 CONFIG := signoff/mahlok.toml
-BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating range trim
+BENCHES := pulse dc ac loopbreak stb wakeup noise supply operating range ambient acquire trim
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest gds lef rules plot-layout plots model-records span-record characteristics crossings signoff clean $(BENCHES:%=tt-%)
+.PHONY: all test pytest gds lef rules plot-layout plots model-records span-record characteristics crossings range-switch signoff clean $(BENCHES:%=tt-%)
 
 # WHOLE FRONT END AT TT
 all: gds
@@ -77,6 +77,14 @@ characteristics:
 crossings:
 	@mkdir -p build/crossings
 	$(PYTHON) -m crossings.run --out build/crossings --report doc/crossings.rst
+
+# RANGE SWITCHES ALONE, OUTSIDE CI
+range-switch:
+	@mkdir -p build/rangeswitch
+	@for corner in tt slow_cold; do \
+	  signoff sim $(CONFIG) rangeswitch --corner $$corner --samples 0 --out build/rangeswitch/$$corner -j 1 \
+	    > build/rangeswitch/$$corner.log 2>&1 || { cat build/rangeswitch/$$corner.log; exit 1; }; \
+	  head -n 1 build/rangeswitch/$$corner.log; done
 
 # TESTS AND SIGN-OFF
 test: pytest rules signoff

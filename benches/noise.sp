@@ -5,9 +5,10 @@ Mahlok input-referred noise, 1 kHz to 10 MHz
 .include ../spice/antilock.spice
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
+.include ../spice/ambient.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
-.param rng=0
+.param rng=0 amb=0 iamb=0
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {vdd}
@@ -20,6 +21,10 @@ Ren en_src en 1k
 Vrng rng_src 0 {rng*vdd}
 Rrng rng_src rng 1k
 
+* AMBIENT SERVO
+Vamb amb_src 0 {amb*vdd}
+Ramb amb_src amb 1k
+
 * TRIM AT FULL SCALE, THE NOISIEST CODE
 Vmag tmag 0 {vdd}
 Vsign tsgn 0 0
@@ -30,16 +35,20 @@ Rt3 tmag t3 1k
 Rt4 tmag t4 1k
 Rt5 tsgn t5 1k
 
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * PHOTODIODE; ITS 10 MOHM IS PART OF THE SOURCE AND NOISES TOO
 Ipd inn inp dc 0 ac 1
+Iamb inn inp dc {iamb}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
+* OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
+optran 1 1 1 1u 30m 0
+
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) ipd dec 50 1k 10meg

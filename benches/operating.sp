@@ -5,7 +5,8 @@ Mahlok operating point on the core schematic: headroom, anti-lockup branch and s
 .include ../spice/antilock.spice
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
-.param tmag=0 tsgn=0 rng=0 lit=0
+.include ../spice/ambient.spice
+.param tmag=0 tsgn=0 rng=0 lit=0 amb=0 iamb=0
 
 * CORE AND FRONT END AS SCHEMATIC
 * These copies keep the wiring of mahlok_core and mahlok under other names, so that the sign-off
@@ -32,10 +33,11 @@ XCcmo cmo vss cparasitic c=10f
 XCcmg cmg vss cparasitic c=10f
 .ends mahlok_core_schematic
 
-.subckt mahlok_schematic inp inn outp outn ibias en rng trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vddbias
+.subckt mahlok_schematic inp inn outp outn ibias en rng amb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vddbias
 Xbias ibias en enb nb pb vcmref vb2 vddbias vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
 Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core_schematic
+Xamb outp outn inp inn amb en pb vdd vss mahlok_ambient
 
 * WIRE LOADS BETWEEN THE CELLS
 XCpb pb vss cparasitic c=30f
@@ -45,6 +47,15 @@ XCvb vb2 vss cparasitic c=15f
 XCen enb vss cparasitic c=20f
 XCip inp vss cparasitic c=5f
 XCin inn vss cparasitic c=5f
+
+* AMBIENT SERVO WIRING
+XCap outp vss cparasitic c=5f
+XCan outn vss cparasitic c=5f
+XCsp inp vss cparasitic c=3f
+XCsn inn vss cparasitic c=3f
+XCpa pb vss cparasitic c=10f
+XCam amb vss cparasitic c=10f
+XCea en vss cparasitic c=10f
 .ends mahlok_schematic
 
 * SUPPLY, REFERENCES AND ENABLE
@@ -60,6 +71,10 @@ Ren en_src en 1k
 Vrng rng_src 0 {rng*vdd}
 Rrng rng_src rng 1k
 
+* AMBIENT SERVO
+Vamb amb_src 0 {amb*vdd}
+Ramb amb_src amb 1k
+
 * FRONT END, TRIM MAGNITUDE BITS TOGETHER
 Vmag tm 0 {vdd*tmag}
 Vsign ts 0 {vdd*tsgn}
@@ -70,10 +85,11 @@ Rt3 tm t3 1k
 Rt4 tm t4 1k
 Rt5 ts t5 1k
 Vbias vdd vddbias 0
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 vddbias mahlok_schematic
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 vddbias mahlok_schematic
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ipd inn inp dc {lit*20u*(1+3*rng)}
+Iamb inn inp dc {iamb}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
@@ -86,8 +102,19 @@ Xdac2 tz tz tz tz tz tz sp2 sn2 pb2 vdd2 0 mahlok_trimdac
 Xcore2 vt vt sp2 sn2 outp2 outn2 cm2 cm2 vb2b pb2 nb2 vcmref2 enb2 rng vdd2 0 mahlok_core_schematic
 Cpd2 sp2 sn2 1p
 Rpd2 sp2 sn2 10meg
+Iamb2 sn2 sp2 dc {iamb}
 Clp2 outp2 0 0.5p
 Cln2 outn2 0 0.5p
+
+* ITS AMBIENT SERVO
+Xamb2 outp2 outn2 sp2 sn2 amb en pb2 vdd2 0 mahlok_ambient
+XCap2 outp2 0 cparasitic c=5f
+XCan2 outn2 0 cparasitic c=5f
+XCsp2 sp2 0 cparasitic c=3f
+XCsn2 sn2 0 cparasitic c=3f
+XCpa2 pb2 0 cparasitic c=10f
+XCam2 amb 0 cparasitic c=10f
+XCea2 en 0 cparasitic c=10f
 
 .control
 save vdd vdd#branch vbias#branch vcmref2

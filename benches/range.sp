@@ -5,9 +5,10 @@ Mahlok range change with the photodiode lit, low to high and back
 .include ../spice/antilock.spice
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
+.include ../spice/ambient.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
-.param rng=0
+.param rng=0 amb=0 iamb=0
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {vdd}
@@ -20,6 +21,10 @@ Ren en_src en 1k
 Vrng rng_src 0 pwl(0 {rng*vdd} 1u {rng*vdd} 1.001u {(1-rng)*vdd} 3u {(1-rng)*vdd} 3.001u {rng*vdd})
 Rrng rng_src rng 1k
 
+* AMBIENT SERVO
+Vamb amb_src 0 {amb*vdd}
+Ramb amb_src amb 1k
+
 * TRIM CODE 0
 Vtrim tsrc 0 0
 Rt0 tsrc t0 1k
@@ -29,16 +34,20 @@ Rt3 tsrc t3 1k
 Rt4 tsrc t4 1k
 Rt5 tsrc t5 1k
 
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * PHOTODIODE, 10 UA DC
 Ipd inn inp dc 10u
+Iamb inn inp dc {iamb}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
+* OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
+optran 1 1 1 1u 30m 0
+
 set wr_singlescale
 set wr_vecnames
 save outp outn rng

@@ -5,8 +5,9 @@ Mahlok loop gains by Tian's method, differential and common-mode
 .include ../spice/antilock.spice
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
+.include ../spice/ambient.spice
 .include ../spice/mahlok_core.spice
-.param vdm=0 idm=0 vcm=0 icm=0 rng=0
+.param vdm=0 idm=0 vcm=0 icm=0 rng=0 amb=0 iamb=0
 
 * SUPPLY, REFERENCE, ENABLE, TRIM CODE 0
 Vdd vdd 0 {vdd}
@@ -21,14 +22,29 @@ Rtrim tsrc t0 1k
 Vrng rng_src 0 {rng*vdd}
 Rrng rng_src rng 1k
 
+* AMBIENT SERVO
+Vamb amb_src 0 {amb*vdd}
+Ramb amb_src amb 1k
+
 * THE PRODUCT TOP WITH ITS THREE LOOP PIN PAIRS OPENED
 Xbias ibias en enb nb pb vcmref vb2 vdd 0 mahlok_bias
 Xdac t0 t0 t0 t0 t0 t0 sp sn pb vdd 0 mahlok_trimdac
 Xcore gp gn sp sn outp outn cmo cmg vb2 pb nb vcmref enb rng vdd 0 mahlok_core
 Cpd sp sn 1p
 Rpd sp sn 10meg
+Iamb sn sp dc {iamb}
 Clp outp 0 0.5p
 Cln outn 0 0.5p
+
+* AMBIENT SERVO ON THE SUMMING NODES
+Xamb outp outn sp sn amb en pb vdd 0 mahlok_ambient
+XCap outp 0 cparasitic c=5f
+XCan outn 0 cparasitic c=5f
+XCsp sp 0 cparasitic c=3f
+XCsn sn 0 cparasitic c=3f
+XCpa pb 0 cparasitic c=10f
+XCam amb 0 cparasitic c=10f
+XCea en 0 cparasitic c=10f
 
 * DIFFERENTIAL PROBES, ANTIPHASE AT BOTH GATE SPLITS
 Vprobe_p gp sp dc 0 ac {vdm}
@@ -44,6 +60,9 @@ Iprobe_cm 0 ip_cm dc 0 ac {icm}
 Vmeter_cm ip_cm cmg 0
 
 .control
+* OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
+optran 1 1 1 1u 30m 0
+
 set wr_vecnames
 set wr_singlescale
 save gp sp gn sn cmg cmo outp outn vprobe_p#branch vprobe_n#branch vmeter_p#branch vmeter_n#branch

@@ -5,9 +5,10 @@ Mahlok supply current, enabled and in power-down
 .include ../spice/antilock.spice
 .include ../spice/bias.spice
 .include ../spice/trimdac.spice
+.include ../spice/ambient.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
-.param rng=0
+.param rng=0 amb=0 iamb=0
 
 * SUPPLY AND REFERENCE; IBIAS COMES FROM ITS OWN SUPPLY AND STOPS AT 7 US
 Vdd vdd 0 {vdd}
@@ -22,6 +23,10 @@ Ren en_src en 1k
 Vrng rng_src 0 {rng*vdd}
 Rrng rng_src rng 1k
 
+* AMBIENT SERVO
+Vamb amb_src 0 {amb*vdd}
+Ramb amb_src amb 1k
+
 * TRIM CODE 0
 Vtrim tsrc 0 0
 Rt0 tsrc t0 1k
@@ -31,16 +36,20 @@ Rt3 tsrc t3 1k
 Rt4 tsrc t4 1k
 Rt5 tsrc t5 1k
 
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * PHOTODIODE, DARK
 Ipd inn inp dc 0
+Iamb inn inp dc {iamb}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
 .control
+* OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
+optran 1 1 1 1u 30m 0
+
 save vdd#branch
 tran 5n 10u
 let idd = -i(vdd)

@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN = ".. BEGIN CHARACTERISTICS: written by doc/characteristics.py from the last make signoff; edit the script, not the table"
 END = ".. END CHARACTERISTICS"
+AMBIENT_BEGIN = ".. BEGIN AMBIENT: written by doc/characteristics.py from the last make signoff; edit the script, not the table"
+AMBIENT_END = ".. END AMBIENT"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 RANGES = {0: "rng low", 1: "rng high"}  # value of .param rng
 FULL_SCALE = {0: "20 uA", 1: "80 uA"}  # photodiode current by range
@@ -48,6 +50,10 @@ LABELS = {
     "operating.headroom_mv": ("Headroom beyond VDSAT", "drivers and first-stage loads, {current}, full-scale trim"),
     "model.bw_error_pct": ("Model bandwidth error", "Python model against the transistors"),
     "model.model_zt_kohm": ("Model transimpedance, DC", "Python model, block runs at the corner"),
+    "dc.residual_mv": ("Differential output, no pulse", "operating point"),
+    "ac.fhp_hz": ("Lower -3 dB corner", "0.5 pF on each output"),
+    "ambient.match_pct": ("Sink against source", "ambient from 10 uA to the servo's maximum, over the sink"),
+    "ambient.leak_na": ("Servo current into a summing node", "servo off, dark"),
 }
 
 
@@ -71,6 +77,11 @@ def view(figure, netlists):
     if figure.startswith("operating.") or "schematic" in netlists:
         return "schematic"
     return "extracted"
+
+
+def ambient(row):
+    """A row of the servo: its bench is the servo's own, or it runs with amb high."""
+    return row["figure"].startswith("ambient.") or row.get("at", {}).get("amb", 0) == 1
 
 
 def rows_of(name):
@@ -180,6 +191,8 @@ def conditions_text(template, ranges):
 def table(found):
     groups = {}
     for name, row, values in found:
+        if ambient(row):
+            continue
         for where, value, netlist in values:
             group = groups.setdefault(row["figure"], {}).setdefault(
                 range_of(row, where), {"rows": [], "values": {}, "configs": set(), "netlists": set()})
@@ -223,6 +236,35 @@ def table(found):
         lines += [f"   * - {label}", f"     - {conditions_text(conditions, ranges)}; {where}",
                   *[f"     - {text}" for text in figures], f"     - {unit}", *[f"     - {text}" for text in limits],
                   f"     - {view(figure, netlists)}", f"     - {figure.split('.')[0]} bench, signoff run {configs}"]
+    return "\n".join(lines)
+
+
+def corner_text(values):
+    """The values of one row at one corner: one figure, one a temperature, or the spread of the mismatch runs."""
+    if len(values) == 1:
+        return f"{values[0][1] + 0.0:.4g}"
+    samples = [value for (_, _, sample), value in values if sample is not None]
+    if samples:
+        return f"{min(samples) + 0.0:.4g} to {max(samples) + 0.0:.4g} ({len(samples)} runs)"
+    return ", ".join(f"{value + 0.0:.4g} at {conditions.get('temp', 27):g} C" for (_, conditions, _), value in
+                     sorted(values, key=lambda item: item[0][1].get("temp", 27)))
+
+
+def ambient_table(found):
+    """The servo's rows at the corners, each with its range and the view it ran on."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Range",
+             *[f"     - {corner}" for corner in CORNERS], "     - Unit", "     - Specification", "     - View", "     - Run"]
+    for name, row, values in found:
+        if not ambient(row):
+            continue
+        by_corner = {}
+        for where, value, _ in values:
+            by_corner.setdefault(place(where)[0], []).append((place(where), value))
+        rng = {range_of(row, where) for where, _, _ in values}
+        lines += [f"   * - {row['name']}", f"     - {', '.join(RANGES[value] for value in sorted(rng))}",
+                  *[f"     - {corner_text(by_corner[corner]) if corner in by_corner else DASH}" for corner in CORNERS],
+                  f"     - {row.get('unit', DASH)}", f"     - {limit_text([row])}", "     - servo schematic, three cells extracted",
+                  f"     - {row['figure'].split('.')[0]} bench, signoff run signoff/{name}.toml"]
     return "\n".join(lines)
 
 
@@ -313,8 +355,9 @@ def main(argv):
         raise SystemExit("usage: python3 doc/characteristics.py SIGNOFF_FOLDER DATASHEET")
     datasheet = Path(argv[2])
     text = datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise SystemExit(f"characteristics: {datasheet} needs exactly one pair of table markers")
+    for begin, end in ((BEGIN, END), (AMBIENT_BEGIN, AMBIENT_END)):
+        if text.count(begin) != 1 or text.count(end) != 1:
+            raise SystemExit(f"characteristics: {datasheet} needs exactly one pair of markers {begin[:20]}... and {end}")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     found = results(argv[1], [FRONT_END])
@@ -324,8 +367,11 @@ def main(argv):
              "both ranges, the three cells extracted. The table gives the model first and the transistors in parentheses.")
     cells = ("Each drawn cell also has a configuration of its own, which runs DRC, LVS and extraction on it and "
              "holds one row with that cell extracted and the other cells as schematic.")
-    datasheet.write_text(f"{head}{BEGIN}\n\n{ranges}\n\n{table(found)}\n\n{model}\n\n{model_table(argv[1], found)}\n\n"
-                         f"{cells}\n\n{cells_table(argv[1])}\n\n{END}{tail}")
+    text = (f"{head}{BEGIN}\n\n{ranges}\n\n{table(found)}\n\n{model}\n\n{model_table(argv[1], found)}\n\n"
+            f"{cells}\n\n{cells_table(argv[1])}\n\n{END}{tail}")
+    head, rest = text.split(AMBIENT_BEGIN)
+    _, tail = rest.split(AMBIENT_END)
+    datasheet.write_text(f"{head}{AMBIENT_BEGIN}\n\n{ambient_table(found)}\n\n{AMBIENT_END}{tail}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ enable from either rail, and a common-mode loop with exactly one DC state. With 
 range of 2.5 kOhm for pulses up to 80 uA. The characteristics table below gives the figures that
 the sign-off run measured for both ranges on the three extracted cells. A signed 6-bit current DAC at the
 inputs trims the output offset in production, and the code trimmed in the main range serves both.
+With the amb pin high, an ambient-light servo removes up to 40 uA of DC photodiode current at the
+inputs, so that a photoelectric sensor in daylight passes its pulses and not the ambient.
 
 Block diagram
 -------------
@@ -30,6 +32,10 @@ Block diagram
           |       [antilock: PMOS pair, gate vb2]  |                    |             |
           |                                     cmo +--[cmfb: Rs||Cs sense, PMOS error amp vs vcmref]
           +-------------------------------------------------------------------------+
+      |                                                                            | outp,outn
+      |   +------------------------------ mahlok_ambient (schematic) --------------v---+
+      +---+ sink at inp, source at inn <-- vc <-- [integrator: NMOS pair, Miller Ci]   +--- amb, en, pb
+          +------------------------------------------------------------------------------+
 
 The product top ``mahlok`` ties gp to sp, gn to sn and cmo to cmg. The core keeps these pairs apart
 as pins, so that the benches can break the common-mode loop at the input-pair gates and probe both
@@ -50,21 +56,275 @@ Second range
 
 Each side's Rl is 1.65 kOhm of rppd at Rf's width, so both drift alike, in series with an NMOS
 switch of 160 by 0.13 um at its output end. The switch's junctions then load the output and not
-the summing node. Its on-resistance is about 76 Ohm on the high output at 80 uA at slow_cold and
-14 Ohm at tt (an operating-point run of the switch alone with 0.46 V on its drain, in a deck
-outside the tree), so
-Rf || (Rl + Ron) is 1.25 kOhm a side. The NMOS alone carries the switch, because
+the summing node. Its on-resistance is about 56 Ohm on the high output at 80 uA at slow_cold and
+16 Ohm at tt, with the drain 100 mV above the output common mode (0.46 V at slow_cold) and Rl's
+60 uA share of the current (``make range-switch``, the rangeswitch bench at slow_cold and tt,
+schematic devices), so
+Rf || (Rl + Ron) is 1.25 kOhm a side at tt and 1.27 kOhm at slow_cold. The NMOS alone carries the switch, because
 at 1.08 V a PMOS would see at most 0.47 V of source-gate voltage. The rng pin drives both gates
-directly, 0.28 pF with the switches off and 0.49 pF with them on at tt (an AC run of the two
-devices alone, in a deck outside the tree), and may change while the front end is enabled.
+directly, 0.28 pF with the switches off and 0.49 pF with them on at tt (the same bench, an AC run
+at 1 MHz with both switch ends at the output common mode), and may change while the front end is
+enabled.
 
 The feedback capacitor stays in both ranges, so the loop crossover barely moves and the bandwidth
-rises to 39.7 to 58.6 MHz (table below). Rf and Rl both join the outputs to the inputs, so the input common mode
+rises to 39.5 to 58.6 MHz (table below). Rf and Rl both join the outputs to the inputs, so the input common mode
 follows the output common mode as before, and the loop-break sweep gives the same single crossing.
 At 80 uA the driver on the high output carries about 105 uA less than in the dark (a hand estimate
 of the design review). The second-stage
 loads are therefore 12.5 times the pb diode, which keeps the first-stage loads at least 47 mV out of
 triode at fast_hot over 40 mismatch runs (operating bench, table below).
+
+Ambient light
+-------------
+
+With amb and en both high, the ambient-light servo ``mahlok_ambient`` (spice/ambient.spice)
+integrates the differential output and returns a DC current to the inputs: an NMOS sink takes it
+from inp and an equal PMOS source returns it to inn. The outputs then rest within a few mV of zero
+with up to 40 uA of ambient current, and the pulses pass above the servo's high-pass corner. With
+amb low the servo is off and the front end passes DC as before, which an encoder needs at
+standstill. The servo stays a schematic beside the three drawn cells. Drawn, it would take about
+14,000 um2: 12,545 um2 of MIM plates for Ci and Cf, with its 1,300 um2 of gate area and 200 um2 of
+rppd laid under them.
+
+The integrator is an NMOS pair in weak inversion with its gates on outp and outn, about 1.5 nA a
+side (gm near 40 nS), a PMOS mirror load and a PMOS second stage at 9 uA, with Ci of 14 pF as a
+Miller capacitor around the second stage. An NMOS pair is used because at fast_hot every practical
+lv NMOS carries more off current than the pair's 1.5 nA, so an NMOS mirror on the integrating node
+stops integrating there, while a PMOS of the same size leaks tens of pA. No switch sits on the pair's
+output node y or on vc. The Miller stage keeps y still at every ambient level, so the pair's drains
+see the same voltages throughout and the residual does not grow with the ambient current.
+
+vc drives two matched PMOS transconductors, each with 2.7 kOhm of rppd degeneration, from a shared
+header. One is the source into inn through an NMOS switch. The other feeds an NMOS mirror with
+2.5 kOhm of rppd degeneration, whose output is the sink at inp. Cascodes on both sides of the
+mirror take their gate from the mirror's own gate node, so the diode and the sink sit at the same
+drain voltage whether they are saturated or not. Gx is about 150 uS. A replica transconductor at a
+sixteenth of the size, fed from pb, sets the lowest vc through a follower clamp, which puts the
+servo's maximum at 57 uA at slow_cold and beyond 60 uA at the other corners.
+
+With amb or en low, the header is off and the mirror's gate node is pulled to vss, which turns the
+sink's cascode off. The inner node of each switch is pulled to VDD (on the sink's side only while en
+is high, so that no path draws current in power-down), which leaves each switch's gate at least
+0.36 V below the summing node. The integrator's diode-side input device is opened, so the tail
+current drives vc to VDD while en is high, and the servo starts from zero current when amb rises.
+In power-down the tail is off too and vc floats. In
+power-down the servo's off devices add about 0.42 uA at fast_hot (supply_sleep gives 1.21 uA,
+against 0.79 uA before the servo was added).
+
+The table gives the servo's rows, each run with 40 uA of ambient current and amb high except the
+leakage row. Every figure comes from ``make signoff``, with the servo as a schematic beside the
+three extracted cells.
+
+.. BEGIN AMBIENT: written by doc/characteristics.py from the last make signoff; edit the script, not the table
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Range
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Unit
+     - Specification
+     - View
+     - Run
+   * - ambient_residual
+     - rng low
+     - -2.088
+     - -1.404
+     - -3.496
+     - -3.5
+     - mV
+     - at least -10, at most 10
+     - servo schematic, three cells extracted
+     - dc bench, signoff run signoff/mahlok.toml
+   * - ambient_residual_low
+     - rng high
+     - -2.083
+     - -1.358
+     - -3.471
+     - -3.481
+     - mV
+     - at least -10, at most 10
+     - servo schematic, three cells extracted
+     - dc bench, signoff run signoff/mahlok.toml
+   * - ambient_residual_mismatch
+     - rng low
+     - –
+     - –
+     - –
+     - -6.372 to -0.9809 (40 runs)
+     - mV
+     - at least -10, at most 10
+     - servo schematic, three cells extracted
+     - dc bench, signoff run signoff/mahlok.toml
+   * - ambient_corner
+     - rng low
+     - 1010
+     - 730.6
+     - 513.7
+     - 1328
+     - Hz
+     - at least 100, at most 2000
+     - servo schematic, three cells extracted
+     - ac bench, signoff run signoff/mahlok.toml
+   * - ambient_corner_low
+     - rng high
+     - 255.5
+     - 184.6
+     - 129.3
+     - 337.4
+     - Hz
+     - at least 100, at most 2000
+     - servo schematic, three cells extracted
+     - ac bench, signoff run signoff/mahlok.toml
+   * - ambient_pulse
+     - rng low
+     - 9.915
+     - 10.81
+     - 11.1
+     - 9.085
+     - kOhm
+     - at least 7.5, at most 12.5
+     - servo schematic, three cells extracted
+     - pulse bench, signoff run signoff/mahlok.toml
+   * - ambient_pulse_low
+     - rng high
+     - 2.497
+     - 2.755
+     - 2.796
+     - 2.28
+     - kOhm
+     - at least 1.875, at most 3.125
+     - servo schematic, three cells extracted
+     - pulse bench, signoff run signoff/mahlok.toml
+   * - ambient_bandwidth
+     - rng low
+     - 21.81
+     - 18.43
+     - 17.02
+     - 25.46
+     - MHz
+     - at least 10
+     - servo schematic, three cells extracted
+     - ac bench, signoff run signoff/mahlok.toml
+   * - ambient_bandwidth_low
+     - rng high
+     - 51.64
+     - 44.89
+     - 38.86
+     - 58.1
+     - MHz
+     - at least 10
+     - servo schematic, three cells extracted
+     - ac bench, signoff run signoff/mahlok.toml
+   * - ambient_phase_margin_dm
+     - rng low
+     - 72.81
+     - 78.39
+     - 71.45
+     - 65.9
+     - deg
+     - at least 50
+     - servo schematic, three cells extracted
+     - stb bench, signoff run signoff/mahlok.toml
+   * - ambient_phase_margin_dm_low
+     - rng high
+     - 66.61
+     - 71.76
+     - 67.21
+     - 60.71
+     - deg
+     - at least 50
+     - servo schematic, three cells extracted
+     - stb bench, signoff run signoff/mahlok.toml
+   * - ambient_crossings
+     - rng low
+     - 1
+     - 1
+     - 1
+     - 1
+     - –
+     - at least 1, at most 1
+     - servo schematic, three cells extracted
+     - loopbreak bench, signoff run signoff/mahlok.toml
+   * - ambient_match
+     - rng low
+     - 1.222
+     - 1.362
+     - 3.013
+     - 3.888
+     - %
+     - at most 5
+     - servo schematic, three cells extracted
+     - ambient bench, signoff run signoff/mahlok.toml
+   * - ambient_leakage
+     - rng low
+     - –
+     - –
+     - –
+     - 0.0452
+     - nA
+     - at most 20
+     - servo schematic, three cells extracted
+     - ambient bench, signoff run signoff/mahlok.toml
+   * - ambient_noise
+     - rng low
+     - 15.82 at 27 C, 17.65 at 125 C
+     - –
+     - –
+     - –
+     - nA
+     - at most 20
+     - servo schematic, three cells extracted
+     - noise bench, signoff run signoff/mahlok.toml
+   * - ambient_range
+     - rng low
+     - 2.048
+     - 1.905
+     - 2.339
+     - 11.97
+     - ns
+     - at most 1000
+     - servo schematic, three cells extracted
+     - range bench, signoff run signoff/mahlok.toml
+   * - ambient_supply
+     - rng low
+     - 0.9133
+     - –
+     - –
+     - –
+     - mA
+     - at most 1.2
+     - servo schematic, three cells extracted
+     - supply bench, signoff run signoff/mahlok.toml
+
+.. END AMBIENT
+
+Sink and source stay within 3.9% of each other from 10 uA of ambient current up to the servo's
+maximum (ambient_match). Below 10 uA the sink's off current at fast_hot leaves up to 0.54 uA between
+them (match_floor_ua of the ambient bench, which no row holds), which moves the input common mode by
+about 1.4 mV. A range change with amb high leaves the servo's current as it is, so the outputs stay
+near zero and settle within 12 ns (ambient_range). Ambient current beyond the servo's maximum shows
+at the outputs as it does with amb low.
+
+The sink and source add their noise at the inputs, 15.8 nA rms at 27 C and 17.6 nA at 125 C with
+40 uA at tt, against 6.4 and 7.3 nA with amb low (ambient_noise). The bench's ambient source is
+noiseless, so the ambient's own shot noise (11.3 nA rms at 40 uA) is not counted. vc reaches the
+inputs through Gx, which is why the second stage runs at 9 uA and vc has 5 pF to VDD. In the second
+range the same bench gives 21.9 and 25.3 nA (``signoff sim signoff/mahlok.toml noise --corner tt
+--at amb=1 --at iamb=4e-5 --at rng=1 --at temp=27,125``), within the second range's own 40 nA but
+held by no row with the servo on.
+
+Acquisition is slow until a fast acquisition window exists. After amb rises with 40 uA present,
+both outputs come within 10 mV of their final value 5.1 ms later at tt (the acquire bench,
+``signoff sim signoff/mahlok.toml acquire --corner tt``, three cells extracted, servo schematic).
+vc first slews down from VDD at the tail current's rate for about 3.3 ms before the transconductors
+conduct, and the loop then settles with its own time constant. Until then the outputs carry the
+ambient as they do with amb low. After en rises with amb high, the servo starts from whatever state
+vc kept in power-down, where it floats, and it also needs milliseconds; no bench runs that case.
 
 Pins
 ----
@@ -90,6 +350,9 @@ Pins
    * - rng
      - in
      - range, low for 10 kOhm, high for 2.5 kOhm; drives the two range switches' gates, 0.28 to 0.49 pF at tt
+   * - amb
+     - in
+     - ambient-light servo on, active high together with en; may change while the front end is enabled
    * - trim0 to trim5
      - in
      - trim code, sign-magnitude; trim0 to trim4 the magnitude, trim5 high steers the DAC current into inn
@@ -111,6 +374,8 @@ Operating conditions
      - -40 to 125 C
    * - Photodiode
      - 1 pF with 10 MOhm in parallel, across inp and inn; pulses up to 20 uA, or 80 uA with rng high
+   * - Ambient current
+     - DC into inp, up to 40 uA with amb high; with amb low it passes to the outputs like any DC current
    * - Load
      - 0.5 pF on each output
    * - Reference current
@@ -158,11 +423,12 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners and mismatch runs that the conditions name. Typical
 is the tt figure, or the median of the tt mismatch runs where only those exist. The view says
-whether a figure comes from the whole front end with its three drawn cells extracted, from the
+whether a figure comes from the whole front end with its three drawn cells extracted (and the servo,
+off, as a schematic), from the
 core's schematic (the operating bench, which reaches inner devices, with the drawn bias block and
 trim DAC), or from the Python model. Every figure was made by ``make signoff``, the sign-off run of
 the four configurations, and the table is written from its results by doc/characteristics.py
-(``make characteristics``).
+(``make characteristics``). The rows of the ambient-light servo are in their own table, in section Ambient light.
 
 .. BEGIN CHARACTERISTICS: written by doc/characteristics.py from the last make signoff; edit the script, not the table
 
@@ -213,12 +479,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - pulse bench, signoff run signoff/mahlok.toml
    * - -3 dB bandwidth
      - 0.5 pF on each output; tt, slow_cold, slow_hot, fast_hot
-     - 17.26
-     - 22.01
-     - 25.78
-     - 39.54
-     - 52.15
-     - 58.79
+     - 17.28
+     - 22.03
+     - 25.77
+     - 39.53
+     - 52.12
+     - 58.63
      - MHz
      - at least 10
      - at least 10
@@ -226,12 +492,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - ac bench, signoff run signoff/mahlok.toml
    * - Phase margin, differential loop
      - Tian's method, antiphase probes; tt, slow_cold, slow_hot, fast_hot
-     - 66.25
-     - 73.23
-     - 78.88
-     - 61.24
-     - 67.21
-     - 72.47
+     - 65.79
+     - 72.7
+     - 78.31
+     - 60.68
+     - 66.56
+     - 71.76
      - deg
      - at least 50
      - at least 50
@@ -239,12 +505,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - stb bench, signoff run signoff/mahlok.toml
    * - Phase margin, common-mode loop
      - Tian's method, probe at cmo/cmg; tt, slow_cold, slow_hot, fast_hot
-     - 60.79
-     - 65.21
-     - 67.31
-     - 60.37
-     - 64.8
-     - 66.76
+     - 60.66
+     - 65.07
+     - 67.19
+     - 60.18
+     - 64.59
+     - 66.55
      - deg
      - at least 45
      - at least 45
@@ -304,9 +570,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - vcmref shift in the bare sweep
      - core's vb2 pin at VDD; tt, slow_cold, slow_hot, fast_hot
-     - 2.522e-09
-     - 3.09e-08
-     - 3.09e-08
+     - 3.052e-11
+     - 9.331e-09
+     - 2.843e-08
      - –
      - –
      - –
@@ -317,12 +583,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - Wake-up to 5 mV
      - outputs preset to either rail; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold; tt, slow_cold, slow_hot, fast_hot (rng high)
-     - 141.7
-     - 170.3
-     - 222.6
-     - 141.4
-     - 169.4
-     - 213.1
+     - 108.9
+     - 171.6
+     - 225.5
+     - 141.3
+     - 170.4
+     - 214.3
      - ns
      - at most 1000; at most 150 (stretch); at most 300 (stretch)
      - at most 1000
@@ -330,7 +596,7 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Output common mode against vcmref
      - enabled, dark; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot
-     - 0.04742
+     - 0.04728
      - 4.909
      - 12.79
      - –
@@ -343,9 +609,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Preset distance from its rail
      - at the enable edge; tt, slow_cold, slow_hot, fast_hot
-     - 6.851e-05
-     - 0.15
-     - 26.77
+     - 6.579e-05
+     - 0.18
+     - 27.08
      - –
      - –
      - –
@@ -356,9 +622,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Range change to 5 mV
      - 10 uA DC, rng low to high and back; tt, slow_cold, slow_hot, fast_hot
-     - 17.79
-     - 19.34
-     - 25.36
+     - 18.23
+     - 19.68
+     - 25.17
      - –
      - –
      - –
@@ -369,12 +635,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - range bench, signoff run signoff/mahlok.toml
    * - Input-referred noise, rms
      - 1 kHz to 10 MHz, full-scale trim, .noise estimate; tt at 27 and 125 C
-     - 6.368
-     - 6.368
-     - 7.293
-     - 16.28
-     - 16.28
-     - 19.29
+     - 6.385
+     - 6.385
+     - 7.316
+     - 16.29
+     - 16.29
+     - 19.3
      - nA
      - at most 20
      - at most 40
@@ -410,9 +676,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - trimmed at 27 C, worst of -40 to 125 C; 40 mismatch runs at tt, 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot; 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot (rng high)
      - 0.0434
      - 0.3846
-     - 0.5656
-     - 0.0249
-     - 0.4685
+     - 0.5654
+     - 0.0248
+     - 0.4684
      - 2.261
      - mV
      - at most 3
@@ -434,9 +700,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - trim bench, signoff run signoff/mahlok.toml
    * - Active supply current
      - enabled, dark; tt
-     - 0.8011
-     - 0.8011
-     - 0.8011
+     - 0.8031
+     - 0.8031
+     - 0.8031
      - –
      - –
      - –
@@ -447,9 +713,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - supply bench, signoff run signoff/mahlok.toml
    * - Power-down supply current
      - en low; fast_hot
-     - 0.7887
-     - 0.7887
-     - 0.7887
+     - 1.214
+     - 1.214
+     - 1.214
      - –
      - –
      - –
@@ -499,12 +765,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - operating bench, signoff run signoff/mahlok.toml
    * - Model bandwidth error
      - Python model against the transistors; tt, slow_cold, slow_hot, fast_hot
-     - 0.756
-     - 0.825
-     - 1.013
-     - 0.298
-     - 0.908
-     - 1.37
+     - 0.641
+     - 0.711
+     - 0.898
+     - 0.353
+     - 0.857
+     - 1.101
      - %
      - at most 10
      - at most 10
@@ -553,31 +819,31 @@ The model bench prints the Python model's figures beside the whole front end's a
    * - -3 dB bandwidth
      - rng low
      - MHz
-     - 22.19 (22.01)
-     - 18.72 (18.57)
-     - 17.44 (17.26)
-     - 25.98 (25.78)
+     - 22.19 (22.03)
+     - 18.72 (18.61)
+     - 17.44 (17.28)
+     - 25.98 (25.77)
    * - -3 dB bandwidth
      - rng high
      - MHz
-     - 51.67 (52.15)
-     - 45.17 (45.3)
-     - 39.39 (39.54)
-     - 57.99 (58.79)
+     - 51.68 (52.12)
+     - 45.17 (45.33)
+     - 39.39 (39.53)
+     - 57.99 (58.63)
    * - Input-referred noise, rms
      - rng low
      - nA
-     - 6.364 (6.365)
-     - 5.891 (5.87)
-     - 7.156 (7.199)
-     - 7.584 (7.6)
+     - 6.364 (6.382)
+     - 5.891 (5.887)
+     - 7.156 (7.225)
+     - 7.584 (7.624)
    * - Input-referred noise, rms
      - rng high
      - nA
-     - 16.2 (16.28)
-     - 13.5 (13.54)
-     - 18.51 (18.65)
-     - 20.36 (20.53)
+     - 16.2 (16.29)
+     - 13.5 (13.55)
+     - 18.51 (18.66)
+     - 20.36 (20.54)
    * - Trim span, smaller side
      - rng low
      - mV
@@ -597,8 +863,8 @@ The model bench prints the Python model's figures beside the whole front end's a
      - mV
      - 0.0001 (0.0001)
      - 0 (0)
-     - 0.0091 (0.0091)
-     - 0.0385 (0.0384)
+     - 0.0091 (0.0093)
+     - 0.0385 (0.0382)
    * - Dark offset, nominal
      - rng high
      - mV
@@ -625,20 +891,20 @@ Each drawn cell also has a configuration of its own, which runs DRC, LVS and ext
    * - mahlok_bias
      - 2,251 um2
      - wakeup_drawn
-     - 164.2
-     - 202.8
-     - 174.5
-     - 138.1
+     - 165.8
+     - 98.04
+     - 175.2
+     - 138.8
      - ns
      - at most 1000
      - wakeup bench, signoff run signoff/bias.toml
    * - mahlok_core
      - 26,327 um2
      - bandwidth_drawn
-     - 22.01
-     - 18.56
-     - 17.27
-     - 25.8
+     - 22.03
+     - 18.6
+     - 17.29
+     - 25.79
      - MHz
      - at least 10
      - ac bench, signoff run signoff/core.toml
@@ -802,6 +1068,17 @@ Input-referred noise density at tt, 27 C and 125 C, with full-scale trim (noise 
 Dark offset before trim and the worst offset from -40 to 125 C after trim at 27 C, for the 40
 mismatch runs at tt (trim bench).
 
+.. image:: plot_ambient_ranges.png
+
+Differential transimpedance against frequency from 10 Hz at tt with amb high and 40 uA of ambient
+current, in both ranges (ac bench). The servo's high-pass corner and the upper -3 dB frequency are
+given in the legend.
+
+.. image:: plot_ambient.png
+
+Differential output and the servo's sink and source against the ambient current with amb high, at
+the four corners (ambient bench). The servo's maximum is where the output leaves zero.
+
 What is not covered
 -------------------
 
@@ -819,7 +1096,8 @@ What is not covered
   device's mismatch in netlist order and the extracted cells split devices into fingers. The model
   and the transistors are therefore compared as populations over the mismatch runs.
 - Wake-up within 150 ns, an own stretch row beyond the specification, is missed at three corners
-  (170, 213, 181 and 142 ns, ``make signoff``, three cells extracted). A wake-up run at slow_cold from VDD that also wrote
+  (172, 216, 182 and 143 ns, ``make signoff``, three cells extracted and the servo off; before the
+  servo was added, 170, 213, 181 and 142 ns). A wake-up run at slow_cold from VDD that also wrote
   enb, pb, vcmref, nb and vb2 (outside the tree) shows pb within 25 mV of its value about 60 ns
   after the edge, the outputs held at VDD until about 100 ns after it while the anti-lockup branch pulls the
   first stage up, and their slew and settling to 5 mV after that. vcmref reaches its value within
@@ -829,6 +1107,19 @@ What is not covered
   the wakeup bench on that copy, three cells extracted, outside the tree).
   The time is therefore mostly in the common-mode pull-in of the drawn core, about 20 ns in pb,
   and not in the divider.
+- The ambient-light servo is a schematic, and its wiring to the three cells is an estimate in the
+  top (3 fF on each summing node, 5 fF on each output, 10 fF each on pb, amb and en). Its Ci and Cf
+  are ideal MIM models without the parasitic of a drawn plate.
+- The spice options put 1 TOhm from every node to ground (rshunt), which stands for the junction
+  leakage of the servo's inner nodes that float in power-down, and the decks that run the servo
+  lengthen ngspice's fallback transient operating point to 30 ms, so that the servo settles in it
+  (doc/failures.rst).
+- Nothing measures the current into the integrator's node y on its own. The plan's budget there is
+  100 pA at fast_hot, gate tunnelling included. Its effect is in the residual rows, which hold the
+  pair's offset and that current together, over 40 mismatch runs at fast_hot.
+- Wake-up and acquisition with amb high take milliseconds, and no row holds them until the fast
+  acquisition window is built. The servo's noise in the second range and the sink against the
+  source over mismatch are printed by no row either.
 - The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from
   above through openings in the Metal3 obstruction. No pin reaches the cell's edge.
 - The cells are extracted with capacitance only. The Metal2 and Metal3 wiring between each range

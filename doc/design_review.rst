@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed four times: before any circuit existed, again before the core was drawn,
-once more on the first-cut circuit and its benches, and last on the plan of the second range and
-of the rest drawn. Each table gives the failing case as it was found, its severity, the fix in the
+The plan was reviewed five times: before any circuit existed, again before the core was drawn,
+once more on the first-cut circuit and its benches, then on the plan of the second range and of
+the rest drawn, and last on the plan of the ambient-light servo. Each table gives the failing case as it was found, its severity, the fix in the
 tree and the bench, row or test that covers it. Rows named here are those of the configurations in
 ``signoff/`` with their included limits. The
 plan-review figures were hand estimates. The runs named in the last column give the measured ones,
@@ -323,6 +323,62 @@ from ``make signoff`` with the three cells extracted, except where another run i
      - The bit switches are 2 by 1 um. The split is 0.077 mV at fast_hot.
      - Own row trim_zero_split (at most 0.2 mV at fast_hot), which the dc bench prints from two
        operating points of one run; offset_trimmed_fast_hot (0.57 mV at worst over 40 samples).
+
+Ambient light
+-------------
+
+Findings 17 to 20 came from the review of the plan's ambient-light servo, which ran short decks of
+single devices and legs and built no servo. All four were fixed in the servo as built, which also
+departs from the plan where the plan failed on the kit (doc/failures.rst). Figures are from
+``make signoff`` with the servo as a schematic beside the three extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A sink wide enough for 55 uA at slow_cold leaks 643 nA at fast_hot with its gate at vss, and
+       the PMOS source 46 to 181 nA, so the trimmed offset would drift by about 2.8 mV with amb low.
+     - Fails offset_trimmed_fast_hot
+     - Each summing node reaches its sink or source through an NMOS switch. With amb or en low the
+       switch's inner node is pulled to VDD, so its gate sits at least 0.36 V below the summing
+       node, and the sink's pull-up acts only while en is high. A shared header cuts both
+       transconductors off.
+     - Own row ambient_leakage: 0.045 nA at fast_hot (ambient bench, amb low). Rows
+       offset_trimmed_fast_hot (0.57 mV, 40 samples) and supply_sleep (1.21 uA at
+       fast_hot), both with amb low.
+   * - 18
+     - Off NMOS devices on vc leak 0.36 to 14.7 nA at fast_hot, 3.6 to 12.4 mV of residual at the
+       integrator's gm, on top of the pair's offset.
+     - Misses the plan's 10 mV
+     - No switch sits on the integrating node y or on vc, and the off state steers the tail
+       current instead. The integrator is an NMOS pair with a PMOS mirror, because an lv NMOS
+       mirror on the integrating node leaks more than the pair's current at fast_hot. The pair
+       and mirror have 32 and 16 um2 a device.
+     - Own rows ambient_residual and ambient_residual_low (-3.5 to -1.4 mV over the corners in both
+       ranges) and ambient_residual_mismatch (-6.4 to -1.0 mV over 40 samples at fast_hot). The current
+       into y is not measured on its own.
+   * - 19
+     - Gx is about 0.2 mS, so the plan's gm_i of 100 nS with 10 pF put the corner at 2.9 to 3.8 kHz.
+     - Misses the plan's window
+     - gm_i near 40 nS (about 1.5 nA a side from a divider of pb) and Ci of 14 pF.
+     - Own rows ambient_corner (514 to 1328 Hz) and ambient_corner_low (129 to 337 Hz) at every corner.
+   * - 20
+     - The plan's source leg (VDD, PMOS degeneration, PMOS diode, NMOS copy, NMOS degeneration,
+       vss) runs out of headroom at slow_cold, so sink and source part by 28 to 40 uA when vc
+       rails in the loop-break sweep.
+     - Misses the plan's match
+     - vc drives two matched PMOS transconductors with 2.7 kOhm of degeneration. One is the source.
+       The other feeds a cascoded NMOS mirror whose output is the sink, so no leg stacks a PMOS
+       diode on an NMOS copy. A replica clamp on vc sets the maximum at 57 uA at slow_cold and
+       beyond 60 uA elsewhere, where sink and source still follow each other.
+     - Own rows ambient_match (3.9% at worst from 10 uA to the maximum) and ambient_crossings
+       (1 at every corner). The loopbreak bench prints servo_split_ua with amb high.
 
 Minor points
 ------------

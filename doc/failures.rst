@@ -301,3 +301,95 @@ The zero-volt source runs from vdd to the block's pin, and ngspice counts a sour
 flowing into its positive node, so the block's current is +i(vbias), not its negative.
 
 Fix: benches/operating.sp reads i(vbias) as it is. The bench prints 40.5 uA for the bias block at tt.
+
+Servo that rose where it should fall
+------------------------------------
+
+The first servo with PMOS transconductors on vc kept the integrator's polarity from the plan, in
+which a positive output raises vc. A PMOS transconductor delivers less current as its gate rises,
+so the loop turned positive, and a sweep of the ambient current at tt left vc at its floor and the
+output at -830 mV (a development deck of the top with the servo, outside the tree).
+
+Fix: the integrator's inputs were exchanged, so that a positive output lowers vc. The planted fault
+ambient_pins_swapped (tests/faults/ambient_pins_swapped.patch) turns the loop positive the other
+way round, and ambient_residual catches it.
+
+Integrator that stopped integrating at fast_hot
+-----------------------------------------------
+
+The plan's integrator, a PMOS pair in weak inversion with an NMOS mirror, worked at tt and
+slow_cold, and at fast_hot left vc at 41 mV and the output 348 mV from zero with 40 uA of ambient
+(development deck, outside the tree). The mirror's NMOS devices, 2 by 8 um, carry 13 nA at fast_hot
+with their gate at their source, against the pair's 4 to 8 nA there. A device sweep gave 1.3 to
+23 nA for every lv NMOS from 0.15 by 40 um to 1 by 1 um, because long devices have the lower
+threshold in this kit, while a PMOS of the same size gives 10 to 800 pA.
+
+Fix: the integrator is an NMOS pair with a PMOS mirror. The pair's current is bounded by its tail,
+whatever its off current, and the node that integrates carries only the mirror's PMOS and the pair.
+
+Residual that grew with the ambient current
+-------------------------------------------
+
+With a single-stage integrator the residual rose by about 0.2 mV per uA of ambient current, to
+10.7 mV at 40 uA at tt (development deck, outside the tree), because the integrator's gain of
+about 40 could not hold its input while vc moved by 0.45 V.
+
+Fix: Ci became a Miller capacitor around a PMOS second stage, which keeps the pair's output node
+still. The residual is now 1.4 to 3.6 mV over the corners and flat across the ambient range
+(ambient_residual, ``make signoff``).
+
+Sink and source that parted at low current
+------------------------------------------
+
+With a plain NMOS mirror between the second transconductor and the sink, the sink ran 14% above
+the source at 10 uA at fast_hot and 21% at 20 uA at tt in an earlier version, because the mirror's
+diode sat at 0.1 to 0.3 V of drain voltage and the sink at the summing node's 0.4 V (development
+deck, outside the tree). Gating the cascodes from a fixed bias does not help, because the diode's
+gate falls to a few tens of mV at low current at fast_hot.
+
+Fix: cascodes on both sides take their gate from the mirror's own gate node, twelve times the
+mirror's W/L, so the diode and the sink see the same drain voltage at every current. A replica
+clamp on vc sets the servo's maximum near 57 uA at the slow corners, below the point where the
+sink's cascode runs out of room at the summing node. The worst difference is now 3.9% from 10 uA to
+the maximum (ambient_match, ``make signoff``).
+
+Servo noise over the limit
+--------------------------
+
+The first servo that met its residual and match gave 20.9 nA rms of input noise at tt with 40 uA
+(22.7 nA at 125 C), against 20 nA (development deck, outside the tree). Most of the excess was the
+noise of vc, which reaches the inputs through Gx: the second stage ran at 1 uA, so vc's impedance
+was about 45 kOhm up to the TIA's bandwidth.
+
+Fix: the second stage runs at 9 uA and vc has 5 pF to VDD. ambient_noise gives 15.8 and 17.6 nA at
+27 C and 125 C (``make signoff``).
+
+Range switch figures that the bench could not reproduce
+-------------------------------------------------------
+
+The datasheet gave the range switch's on-resistance as 76 Ohm at slow_cold and 14 Ohm at tt from a
+deck outside the tree. Its bench, benches/rangeswitch.sp, gives 56 and 16 Ohm with the drain 100 mV
+above the output common mode and Rl's 60 uA share of the current. The old figures come back only
+with the drain near 0.48 V, so the old deck was not at the operating point it named.
+
+Fix: the datasheet quotes the bench's figures and names ``make range-switch``.
+
+Operating points that left the servo unsettled
+----------------------------------------------
+
+The first plot of the ambient sweep showed single points with the output 100 to 580 mV from zero
+at tt and slow_cold, between neighbours at -1.6 mV (ambient bench, ``make plots``). An operating
+point at one of them, 21 uA at slow_cold, gave the same state from scratch: the integrator's diode
+node near VDD while the pair drew the whole tail from it. Newton had failed there, gmin and source
+stepping too, and ngspice had fallen back to its transient operating point, which by default runs
+10 us, while the servo needs milliseconds. The state it kept was a snapshot of a transient. With
+the servo in place the loop-break bench also took 13 minutes at slow_cold, against 40 s, for the
+same fallbacks, and the wake-up bench's presets sat at 33 mV instead of VDD at slow_cold, because its
+power-down operating point fell back in the same way.
+
+Fix: the spice options of signoff/mahlok.toml add rshunt = 1e12, 1 TOhm from every node to ground,
+which stands for the junction leakage of the servo's inner nodes that float in power-down, and every
+deck that runs the servo lengthens the fallback transient to 30 ms with ``optran``. The sweep at the
+four corners then leaves the servo's residual only beyond its maximum, the presets hold (27 mV at
+worst, fast_hot), and the loop-break bench takes 40 s at slow_cold again. More Newton iterations
+(itl1 2000, itl2 200) also removed the bad points but tripled the loop-break bench's time.

@@ -21,10 +21,16 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 NOISE_TEMPS = ("27.0", "125.0")
 RANGES = (("0.0", "rng low"), ("1.0", "rng high"))
 RANGE_EDGES = (1e-6, 3e-6)  # rng changes in the range bench, seconds
+AMBIENT = ["amb=1", "iamb=4e-5"]  # servo on, 40 uA of ambient current
+AMBIENT_RUN = "tt_amb_1.0_iamb_4e-05_rng_{}"
+AMBIENT_CORNER = (100, 2e3)  # allowed high-pass corner, Hz
+MID_BAND = 1e5  # the ac bench's reference frequency with amb high
+FOLLOW_MV = 10  # residual within which the ambient bench counts the servo as following
 SAMPLES = 40
 SIZE = (8.0, 5.0)  # inches at 100 dpi
 DPI = 100
 MAX_BYTES = 150 * 1024
+FOOTER_CHARACTERS = 145  # a footer this long fills the width at 7 points
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -36,8 +42,8 @@ class PlotError(RuntimeError):
 
 def command(bench, corners, samples=0, at=None, out=None):
     words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
-    if at:
-        words += ["--at", at]
+    for setting in at or ():
+        words += ["--at", setting]
     if SCHEMATIC:
         words.append("--schematic")
     return words + ["--samples", str(samples), "--out", str(OUT / (out or bench)), "-j", "1"]
@@ -60,7 +66,8 @@ def simulate(words):
     print(text.splitlines()[0] if text else f"{bench}: no output", flush=True)
 
 
-# signoff sim keeps each run in OUT/spec/BENCH/CORNER, with _sample_N, _temp_T or _rng_R appended.
+# signoff sim keeps each run in OUT/spec/BENCH/CORNER, with _sample_N or _NAME_VALUE appended for each
+# parameter set by --at, in order of name and with the value as a float (tt_amb_1.0_iamb_4e-05_rng_0.0).
 def run_folder(words, name):
     bench = words[3]
     folder = out_folder(words) / "spec" / bench / name
@@ -136,7 +143,8 @@ def figure(columns=1, sharey=False, left=0.1):
 
 def save(plot, words, name):
     view = "Core schematic" if SCHEMATIC else VIEW.capitalize()
-    plot.text(0.01, 0.015, f"{view}, {words[3]} bench: {' '.join(words)}", fontsize=7, color="0.3")
+    footer = f"{view}, {words[3]} bench: {' '.join(words)}"
+    plot.text(0.01, 0.015, footer, fontsize=7 if len(footer) <= FOOTER_CHARACTERS else 6, color="0.3")
     path = DOC / name
     plot.savefig(path, dpi=DPI)
     plt.close(plot)
@@ -152,18 +160,18 @@ def ac_run(folder):
     """Frequency, |Zt| and the printed bandwidth of one ac bench run."""
     path = folder / "ac_zt.txt"
     frequency, zt = read_table(path, ["frequency", "zt"])
-    require_span(path, frequency, 1e4, 1e9)
+    require_span(path, frequency, 10, 1e9)
     return frequency, zt, printed(folder / "run.log", "bw_mhz")
 
 
-def finish_frequency_axes(axes, unit, title):
+def finish_frequency_axes(axes, unit, title, start=1e4, place="lower left"):
     axes.axvline(10e6, color="0.4", linestyle="--", linewidth=1, label="10 MHz")
-    axes.set_xlim(1e4, 1e9)
+    axes.set_xlim(start, 1e9)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel(f"|v(outp) - v(outn)| per A ({unit})")
     axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=9)
+    axes.legend(loc=place, fontsize=9)
 
 
 def plot_transimpedance(words):
@@ -186,6 +194,61 @@ def plot_ranges(words):
     axes.set_ylim(50, 30e3)
     finish_frequency_axes(axes, "Ohm", "Differential transimpedance in both ranges at tt, 0.5 pF per output")
     save(plot, words, "plot_ranges.png")
+
+
+def plot_ambient_ranges(words):
+    plot, (axes,) = figure(left=0.12)
+    for rng, label in RANGES:
+        folder = run_folder(words, AMBIENT_RUN.format(rng))
+        frequency, zt, bandwidth = ac_run(folder)
+        corner = printed(folder / "run.log", "fhp_hz")
+        middle = np.interp(np.log10(MID_BAND), np.log10(frequency), zt)
+        axes.loglog(frequency, zt,
+                    label=f"{label}, {middle / 1e3:.2f} kOhm, -3 dB at {corner:.0f} Hz and {bandwidth:.1f} MHz")
+
+    axes.axvspan(*AMBIENT_CORNER, color="0.9", label="high-pass corner limits")
+    axes.set_ylim(10, 30e3)
+    finish_frequency_axes(axes, "Ohm", "Transimpedance with amb high and 40 uA ambient at tt, 0.5 pF per output",
+                          start=10, place="lower center")
+    save(plot, words, "plot_ambient_ranges.png")
+
+
+def plot_ambient(words):
+    plot, (residual_axes, current_axes) = figure(2, left=0.09)
+    plot.subplots_adjust(wspace=0.3)
+    top = 1.2 * FOLLOW_MV
+    highest = 0.0
+    for corner in CORNERS:
+        folder = run_folder(words, corner)
+        path = folder / "ambient.txt"
+        ambient, residual, sink, source = read_table(path, ["i-sweep", "residual", "sink", "source"])
+        require_span(path, ambient, 0, 60e-6)
+        log = folder / "run.log"
+        maximum, match = printed(log, "max_ua"), printed(log, "match_pct")
+        reach = f"at least {maximum:.0f}" if maximum >= ambient[-1] * 1e6 else f"{maximum:.1f}"
+
+        line, = residual_axes.plot(ambient * 1e6, residual * 1e3, label=f"{corner}, max {reach} uA, match {match:.2f} %")
+        off = residual * 1e3 > top
+        residual_axes.plot(ambient[off] * 1e6, np.full(off.sum(), top), "^", color=line.get_color(), clip_on=False)
+        highest = max(highest, residual.max() * 1e3)
+        current_axes.plot(ambient * 1e6, (sink - source) * 1e6, color=line.get_color())
+
+    residual_axes.axhline(FOLLOW_MV, color="red", linestyle=":", linewidth=1, label=f"±{FOLLOW_MV} mV, servo following")
+    residual_axes.axhline(-FOLLOW_MV, color="red", linestyle=":", linewidth=1)
+    residual_axes.set_ylim(-top, top)
+    residual_axes.set_ylabel("residual v(outp) - v(outn) (mV)")
+    residual_axes.set_title(f"Residual output (triangles: off scale, up to {highest:.0f} mV)", fontsize=10)
+    residual_axes.legend(loc="lower left", fontsize=7)
+    current_axes.axhline(0, color="0.4", linewidth=0.8)
+    current_axes.set_ylabel("sink minus source current (uA)")
+    current_axes.set_title("Servo currents, sink minus source", fontsize=10)
+    for axes in (residual_axes, current_axes):
+        axes.set_xlim(0, 60)
+        axes.set_xlabel("ambient current (uA)")
+        axes.grid(True, alpha=0.3)
+
+    plot.suptitle("Ambient servo with amb high: maximum ambient current and sink-source match")
+    save(plot, words, "plot_ambient.png")
 
 
 def plot_pulse(words):
@@ -355,11 +418,13 @@ def plot_trim(words):
 def plots():
     return (
         (command("ac", CORNERS), plot_transimpedance),
-        (command("ac", ["tt"], at="rng=0,1", out="ac_ranges"), plot_ranges),
+        (command("ac", ["tt"], at=["rng=0,1"], out="ac_ranges"), plot_ranges),
+        (command("ac", ["tt"], at=AMBIENT + ["rng=0,1"], out="ac_ambient"), plot_ambient_ranges),
+        (command("ambient", CORNERS), plot_ambient),
         (command("pulse", ["tt"]), plot_pulse),
         (command("wakeup", ["slow_cold"]), plot_wakeup),
         (command("loopbreak", ["tt", "slow_cold"]), plot_loopbreak),
-        (command("noise", ["tt"], at="temp=27,125"), plot_noise),
+        (command("noise", ["tt"], at=["temp=27,125"]), plot_noise),
         (command("trim", ["tt"], samples=SAMPLES), plot_trim),
         (command("range", ["tt"]), plot_range_change),
     )

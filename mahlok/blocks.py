@@ -202,19 +202,26 @@ setplot const
 
 FRONT_END_DECK = """Mahlok front end, the transistors beside the model
 {includes}
+.include "{root}/spice/ambient.spice"
 .include "{root}/spice/mahlok.spice"
+.param amb=0 iamb=0
 {supply}
 {range}
+
+* AMBIENT SERVO OFF
+Vamb amb_src 0 {{amb*vdd}}
+Ramb amb_src amb 1k
 
 * TRIM BITS
 {bits}
 
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * PHOTODIODE
 Ipd inn inp dc 0 ac 1
+Iamb inn inp dc {{iamb}}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 

@@ -17,7 +17,9 @@ DECK = """Mahlok trim bench, dark differential offset against trim code
 .include "{header}"
 .include "{netlist}"
 {blocks}
+.include "{root}/spice/ambient.spice"
 .include "{root}/spice/mahlok.spice"
+.param amb=0 iamb=0
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {{vdd}}
@@ -29,15 +31,20 @@ Ren en_src en 1k
 * RANGE, MAIN FOR THE TRIM
 {range_source}
 
+* AMBIENT SERVO OFF
+Vamb amb_src 0 {{amb*vdd}}
+Ramb amb_src amb 1k
+
 * TRIM BITS, CODE 0
 {bit_sources}
 
-Xdut inp inn outp outn ibias en rng t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * PHOTODIODE, DARK
 Ipd inn inp dc 0
+Iamb inn inp dc {{iamb}}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 .end
@@ -110,7 +117,7 @@ class Bench:
 
 def deck_text(header, netlist):
     """The trim deck around signoff's cell netlist."""
-    for path in (header, netlist, ROOT / "spice/mahlok.spice"):
+    for path in (header, netlist, ROOT / "spice/ambient.spice", ROOT / "spice/mahlok.spice"):
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
     blocks = "\n".join(schematic_includes(netlist))

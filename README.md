@@ -8,7 +8,9 @@ bandwidth, a settled output within 1 us of leaving power-down, and a common-mode
 one DC state. A second range, selected by the rng pin, switches a 1.65 kOhm rppd resistor in
 parallel with each feedback resistor for 2.5 kOhm and photodiode pulses up to 80 uA. A signed
 6-bit current DAC at the inputs trims the output offset in production, and one code serves both
-ranges.
+ranges. For photoelectric sensors in daylight, the amb pin turns on an ambient-light servo that
+integrates the output and removes up to 40 uA of DC photodiode current at the inputs, so that only
+the pulses reach the outputs.
 
 ```
             trim[5:0]                     en   ibias
@@ -24,16 +26,21 @@ ranges.
         |       [antilock: PMOS pair, gate vb2]  |                    |             |
         |                                     cmo +--[cmfb: Rs||Cs sense, PMOS error amp vs vcmref]
         +-------------------------------------------------------------------------+
+    |                                                                            | outp,outn
+    |   +------------------------------ mahlok_ambient (schematic) --------------v---+
+    +---+ sink at inp, source at inn <-- vc <-- [integrator: NMOS pair, Miller Ci]   +--- amb, en, pb
+        +------------------------------------------------------------------------------+
 ```
 
-The product top `mahlok` (spice/mahlok.spice) instantiates the bias block, the trim DAC and the core
-`mahlok_core` (spice/mahlok_core.spice), and ties gp to sp, gn to sn and cmo to cmg. The core's four
+The product top `mahlok` (spice/mahlok.spice) instantiates the bias block, the trim DAC, the core
+`mahlok_core` (spice/mahlok_core.spice) and the ambient-light servo `mahlok_ambient`
+(spice/ambient.spice), and ties gp to sp, gn to sn and cmo to cmg. The core's four
 children are one file each: the OTA (spice/ota.spice), the feedback network with the range switches
 (spice/feedback.spice), the CMFB (spice/cmfb.spice) and the anti-lockup pair (spice/antilock.spice).
 The core, the bias block (spice/bias.spice) and the trim DAC (spice/trimdac.spice) are drawn by
 layout/mahlok_core.py, layout/mahlok_bias.py and layout/mahlok_trimdac.py, one flat cell each, and
-every bench runs on their extracted netlists. The top stays a netlist with estimated wire loads on
-the nets between the three cells. The datasheet, doc/datasheet.rst, holds the pins, the
+every bench runs on their extracted netlists. The servo stays a schematic. The top stays a netlist
+with estimated wire loads on the nets between the four cells. The datasheet, doc/datasheet.rst, holds the pins, the
 operating conditions, the electrical characteristics of both ranges over the corners and mismatch
 runs, the Python model, the production trim and the typical curves.
 
@@ -59,26 +66,26 @@ is not judged. The second range's rows, named with `_low`, run the same benches 
 | crossing_slope | at most 1 | extracted | 0.0313 | 0.0577 | 0.0446 | 0.0200 | met |
 | rail_crossings | 0 | extracted | 0 | 0 | 0 | 0 | met |
 | bare_rail_crossings | at least 1 | extracted | 1 | 1 | 1 | 1 | met |
-| phase_margin_dm | at least 50 deg | extracted | 73.2 | 78.9 | 71.8 | 66.2 | met |
-| phase_margin_cm | at least 45 deg | extracted | 65.2 | 67.3 | 65.8 | 60.8 | met |
-| wakeup | at most 1000 ns | extracted | 170 | 213 | 181 | 142 | met |
-| wakeup_fast (stretch) | at most 300 ns | extracted | 170 | 213 | 181 | 142 | met |
-| noise | at most 20 nA | extracted | 6.37 (27 C), 7.29 (125 C) | – | – | – | met |
+| phase_margin_dm | at least 50 deg | extracted | 72.7 | 78.3 | 71.2 | 65.8 | met |
+| phase_margin_cm | at least 45 deg | extracted | 65.1 | 67.2 | 65.6 | 60.7 | met |
+| wakeup | at most 1000 ns | extracted | 172 | 216 | 182 | 143 | met |
+| wakeup_fast (stretch) | at most 300 ns | extracted | 172 | 216 | 182 | 143 | met |
+| noise | at most 20 nA | extracted | 6.38 (27 C), 7.32 (125 C) | – | – | – | met |
 | trim_span | at least 20 mV | extracted | 30.6 | 30.9 | 29.3 | 29.2 | met |
 | offset_trimmed | at most 3 mV | extracted | 0.530, worst of 40 samples | – | – | – | met |
-| supply_active | at most 1.2 mA | extracted | 0.801 | – | – | – | met |
-| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 0.789 | met |
-| model_bandwidth | at most 10 % | model | 0.825 | 0.836 | 1.01 | 0.756 | met |
+| supply_active | at most 1.2 mA | extracted | 0.803 | – | – | – | met |
+| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 1.21 | met |
+| model_bandwidth | at most 10 % | model | 0.711 | 0.641 | 0.898 | 0.793 | met |
 | pulse_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.76 | 2.80 | 2.28 | met |
 | transimpedance_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.73 | 2.79 | 2.28 | met |
-| bandwidth_low | at least 10 MHz | extracted | 52.1 | 45.3 | 39.5 | 58.8 | met |
+| bandwidth_low | at least 10 MHz | extracted | 52.1 | 45.3 | 39.5 | 58.6 | met |
 | crossings_low | exactly 1 | extracted | 1 | 1 | 1 | 1 | met |
 | rail_crossings_low | 0 | extracted | 0 | 0 | 0 | 0 | met |
-| phase_margin_dm_low | at least 50 deg | extracted | 67.2 | 72.5 | 67.8 | 61.2 | met |
-| phase_margin_cm_low | at least 45 deg | extracted | 64.8 | 66.8 | 65.4 | 60.4 | met |
-| wakeup_low | at most 1000 ns | extracted | 169 | 213 | 180 | 141 | met |
-| range_switch | at most 1000 ns | extracted | 19.3 | 21.8 | 25.4 | 17.8 | met |
-| model_bandwidth_low | at most 10 % | model | 0.908 | 0.298 | 0.381 | 1.37 | met |
+| phase_margin_dm_low | at least 50 deg | extracted | 66.6 | 71.8 | 67.1 | 60.7 | met |
+| phase_margin_cm_low | at least 45 deg | extracted | 64.6 | 66.5 | 65.2 | 60.2 | met |
+| wakeup_low | at most 1000 ns | extracted | 170 | 214 | 180 | 141 | met |
+| range_switch | at most 1000 ns | extracted | 19.7 | 22.2 | 25.2 | 18.2 | met |
+| model_bandwidth_low | at most 10 % | model | 0.857 | 0.360 | 0.353 | 1.10 | met |
 
 The project adds its own rows in signoff/mahlok.toml for the cases of its design review
 (doc/design_review.rst), and holds the rows where matching matters over 40 fixed-seed samples at
@@ -87,29 +94,57 @@ the corners where they are worst:
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
 | wakeup_reference | at most 20 mV | extracted | 4.91 | 6.73 | 4.40 | 1.57 | met |
-| wakeup_preset | at most 50 mV | extracted | 0.150 | below 0.001 | 1.90 | 26.8 | met |
+| wakeup_preset | at most 50 mV | extracted | 0.180 | below 0.001 | 2.21 | 27.1 | met |
 | bare_vcmref_shift | at most 5 mV | extracted | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
 | antilock_strength | at least 2 | schematic | 6.37 | 5.03 | 6.12 | 7.77 | met |
 | antilock_share | at most 10 % | schematic | 0.0685 | 1.40 | 2.87 | 0.0119 | met |
 | output_headroom | at least 30 mV | schematic | 149 | 128 | 65.1 | 66.4 | met |
 | wakeup_reference_mismatch | at most 20 mV, 40 samples | extracted | – | 12.8 | – | 6.66 | met |
-| output_headroom_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 63.0 | met |
-| offset_trimmed_fast_hot | at most 3 mV, 40 samples | extracted | – | – | – | 0.566 | met |
+| output_headroom_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 70.9 | met |
+| offset_trimmed_fast_hot | at most 3 mV, 40 samples | extracted | – | – | – | 0.565 | met |
 | offset_trimmed_slow_cold | at most 3 mV, 40 samples | extracted | – | 0.514 | – | – | met |
 | crossings_mismatch | exactly 1, 40 samples | extracted | – | 1 | – | 1 | met |
 | rail_crossings_mismatch | 0, 40 samples | extracted | – | 0 | – | 0 | met |
-| wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 223 | – | – | met |
+| wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 225 | – | – | met |
 | trim_verified | 1, 40 samples | extracted | 1 | – | – | – | met |
 | model_transimpedance | 7.5 to 12.5 kOhm | model | 9.92 | 10.8 | 11.1 | 9.10 | met |
 | noise_low | at most 40 nA | extracted | 16.3 (27 C), 19.3 (125 C) | – | – | – | met |
 | offset_trimmed_low | at most 3 mV, 40 samples | extracted | – | 2.26 | – | 2.00 | met |
 | output_headroom_low | at least 30 mV | schematic | 156 | 133 | 69.9 | 51.3 | met |
-| output_headroom_low_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 47.4 | met |
+| output_headroom_low_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 56.5 | met |
 | crossing_slope_low | at most 1 | extracted | 0.0313 | 0.0577 | 0.0446 | 0.0200 | met |
 | bare_rail_crossings_low | at least 1 | extracted | 1 | 1 | 1 | 1 | met |
 | model_transimpedance_low | 1.875 to 3.125 kOhm | model | 2.50 | 2.73 | 2.79 | 2.28 | met |
-| trim_zero_split | at most 0.2 mV | extracted | – | – | – | 0.077 | met |
-| wakeup_150 (stretch) | at most 150 ns | extracted | 170 | 213 | 181 | 142 | missed at three corners, gates nothing |
+| trim_zero_split | at most 0.2 mV | extracted | – | – | – | 0.0768 | met |
+| wakeup_150 (stretch) | at most 150 ns | extracted | 172 | 216 | 182 | 143 | missed at three corners, gates nothing |
+
+The ambient-light servo has its own rows, run with amb high and 40 uA of DC ambient current beside
+the photodiode (the leakage row with amb low). The servo is a schematic in every run:
+
+| row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| ambient_residual | within ±10 mV | servo schematic | -2.09 | -1.40 | -3.50 | -3.50 | met |
+| ambient_residual_low | within ±10 mV | servo schematic | -2.08 | -1.36 | -3.47 | -3.48 | met |
+| ambient_residual_mismatch | within ±10 mV, 40 samples | servo schematic | – | – | – | -6.37 to -0.981 | met |
+| ambient_corner | 100 to 2000 Hz | servo schematic | 1010 | 731 | 514 | 1328 | met |
+| ambient_corner_low | 100 to 2000 Hz | servo schematic | 256 | 185 | 129 | 337 | met |
+| ambient_pulse | 7.5 to 12.5 kOhm | servo schematic | 9.92 | 10.8 | 11.1 | 9.08 | met |
+| ambient_pulse_low | 1.875 to 3.125 kOhm | servo schematic | 2.50 | 2.75 | 2.80 | 2.28 | met |
+| ambient_bandwidth | at least 10 MHz | servo schematic | 21.8 | 18.4 | 17.0 | 25.5 | met |
+| ambient_bandwidth_low | at least 10 MHz | servo schematic | 51.6 | 44.9 | 38.9 | 58.1 | met |
+| ambient_phase_margin_dm | at least 50 deg | servo schematic | 72.8 | 78.4 | 71.5 | 65.9 | met |
+| ambient_phase_margin_dm_low | at least 50 deg | servo schematic | 66.6 | 71.8 | 67.2 | 60.7 | met |
+| ambient_crossings | exactly 1 | servo schematic | 1 | 1 | 1 | 1 | met |
+| ambient_match | at most 5 % | servo schematic | 1.22 | 1.36 | 3.01 | 3.89 | met |
+| ambient_leakage | at most 20 nA | servo schematic | – | – | – | 0.0452 | met |
+| ambient_noise | at most 20 nA | servo schematic | 15.8 (27 C), 17.6 (125 C) | – | – | – | met |
+| ambient_range | at most 1000 ns | servo schematic | 2.05 | 1.90 | 2.34 | 12.0 | met |
+| ambient_supply | at most 1.2 mA | servo schematic | 0.913 | – | – | – | met |
+
+The residual is the differential output with no pulse. ambient_match takes the sink against the
+source from 10 uA up to the servo's maximum (57 uA at slow_cold, beyond the bench's 60 uA at the
+other corners). After amb rises, the servo needs milliseconds to acquire the ambient (5.1 ms at tt,
+acquire bench), which no row holds until a fast acquisition window exists.
 
 The trimmed offset of the second range keeps the code that the production trim picked in the main
 range at 27 C. The second-range rows at fast_hot over mismatch use the operating bench at 80 uA.
@@ -174,6 +209,7 @@ empty.
 | vb2_switch_on_vb2_wakeup | signoff/mahlok.toml | the same patch | wakeup |
 | rf_at_half_length | signoff/mahlok.toml | both feedback resistors written and drawn at 19.15 um for 38.3 um (tests/faults/rf_at_half_length.patch), the GDS rebuilt by `make gds` | model_transimpedance |
 | range_resistor_to_own_side | signoff/mahlok.toml | each range resistor written and drawn to the summing node of its own side, so the second range feeds back positively (tests/faults/range_resistor_to_own_side.patch), the GDS rebuilt by `make gds` | transimpedance_low |
+| ambient_pins_swapped | signoff/mahlok.toml | the servo's summing-node pins exchanged in the top, so the sink draws from inn and the source feeds inp and the servo's feedback turns positive (tests/faults/ambient_pins_swapped.patch) | ambient_residual |
 | input_pair_gated_from_one_side | signoff/core.toml | input device M2 gated from gp in the layout script (tests/faults/input_pair_gated_from_one_side.patch), the GDS rebuilt by `make gds` | lvs |
 | dac_unit_on_wrong_bit | signoff/trimdac.toml | one unit of bit 2 drawn on bit 3 in the DAC's array map (tests/faults/dac_unit_on_wrong_bit.patch), the GDS rebuilt by `make gds` | lvs |
 
@@ -199,6 +235,7 @@ on signoff/pending.
 | `make characteristics` | writes the datasheet's characteristics tables from the results of the last `make signoff` |
 | `python3 -m mahlok.trim --offsets FILE` | runs the production trim on a part's measured offsets, one `code offset_mv` pair a line; exit 0 pass, 1 fail, 2 unreadable |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI, a few minutes) |
+| `make range-switch` | runs the range switches alone at tt and slow_cold and prints their on-resistance and gate capacitance (outside CI, seconds) |
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS files and LEF abstracts and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
 The targets that draw plots need matplotlib, so run them with the virtual environment that
