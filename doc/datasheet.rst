@@ -1029,7 +1029,8 @@ Typical curves
 --------------
 
 The plots are written by doc/plots.py (``make plots``) from runs of the project's benches through
-``signoff sim`` with the three cells extracted. Each names the command that made it at its foot.
+``signoff sim`` with the three cells extracted and the servo as a schematic, off unless the caption
+says amb high. Each names the command that made it at its foot.
 
 .. image:: plot_transimpedance.png
 
@@ -1126,6 +1127,10 @@ What is not covered
   switch and its Rl (about 60 um at 0.3 um) adds some tens of Ohm in series with Rl + Ron, which
   the second range's transimpedance rows do not see. Its effect is about 1% of Rl + Ron, inside
   the window of 1.875 to 3.125 kOhm.
-- The range crossings of doc/crossings.rst (``make crossings``, both ranges, three cells extracted)
-  leave out the rows that are judged over mismatch, at one corner only, or by the trim and model
-  benches. Every row that ran there was met, except the stretch row wakeup_150.
+- The range crossings of doc/crossings.rst (``make crossings``, both ranges, three cells extracted,
+  servo schematic) leave out the rows that are judged over mismatch, at one corner only, or by the
+  trim and model benches. Every row that ran there was met, except the stretch row wakeup_150 and
+  ambient_corner at fast MOS with slow passives, -40 C and 1.32 V: 2002 Hz against 2000 Hz. The
+  integrator's gm is highest cold, and slow resistors raise the transimpedance in the loop. A tail
+  current about 10% lower would bring it near 1.8 kHz and leave the second range's lowest corner
+  near 117 Hz; that change has not been made or run.

@@ -393,3 +393,15 @@ deck that runs the servo lengthens the fallback transient to 30 ms with ``optran
 four corners then leaves the servo's residual only beyond its maximum, the presets hold (27 mV at
 worst, fast_hot), and the loop-break bench takes 40 s at slow_cold again. More Newton iterations
 (itl1 2000, itl2 200) also removed the bad points but tripled the loop-break bench's time.
+
+Servo corner just over its window at one crossing
+-------------------------------------------------
+
+``make crossings`` with the servo's rows gave ambient_corner 2002 Hz at fast MOS, slow passives,
+-40 C and 1.32 V, against at most 2000 Hz; the four sign-off corners give 514 to 1328 Hz. The
+integrator's gm is highest cold, where the thermal voltage is smallest, and slow resistors raise
+the transimpedance in the servo's loop.
+
+Not fixed: a tail current about 10% lower (a 53-unit diode in the tail divider for 48) would bring
+the corner near 1.8 kHz there and leave the second range's lowest corner, 129 Hz at slow_hot, near
+117 Hz. It needs the whole sign-off run again and has not been made.

@@ -195,11 +195,12 @@ full-scale side is 22.99 to 25.12 mV, against the design's 22 mV.
 The short benches were also run outside CI at six crossings of the ranges (slow MOS with fast
 passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at 1.32 V),
 in both ranges with the three cells drawn. doc/crossings.rst holds every figure, written by
-`make crossings`. Every row that ran there was met, except the stretch row wakeup_150 (132 to
-196 ns). The trim span's thinnest point is recorded by `make span-record`, above.
+`make crossings`. Every row that ran there was met, except the stretch row wakeup_150 (134 to
+197 ns) and ambient_corner at fast MOS, slow passives, -40 C and 1.32 V, where the servo's corner
+is 2002 Hz against 2000 Hz. The trim span's thinnest point is recorded by `make span-record`, above.
 
-All four configurations end in SIGNOFF PASS, and signoff/pending, which `make test` prints, is
-empty.
+All four configurations end in SIGNOFF PASS. signoff/pending, which `make test` prints, holds one
+row, the servo's corner at the crossing named above, which no configuration of CI runs.
 
 ## Faults
 
