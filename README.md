@@ -242,7 +242,7 @@ on signoff/pending.
 The targets that draw plots need matplotlib, so run them with the virtual environment that
 .ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command;
 .ci/run installs what the flow uses, sets up a virtual environment from requirements.txt and calls
-it. The whole of CI took 14 min 45 s on 8 cores, in a clean clone with an empty HOME and a
+it. The whole of CI took 22 min 34 s on 8 cores, in a clean clone with an empty HOME and a
 read-only copy of the locked limits beside it, which signoff compared. One bench at one corner
 runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second range with
 `--at rng=1` added.
