@@ -87,9 +87,11 @@ standstill. The servo stays a schematic beside the three drawn cells. Drawn, it 
 rppd laid under them.
 
 The integrator is an NMOS pair in weak inversion with its gates on outp and outn, about 1.5 nA a
-side (gm near 40 nS), a PMOS mirror load and a PMOS second stage at 9 uA, with Ci of 14 pF as a
+side at tt and 0.9 to 2.6 nA over the corners (gm near 40 nS; operating points of a development
+deck of the top, schematic, outside the tree), a PMOS mirror load and a PMOS second stage at 9 uA, with Ci of 14 pF as a
 Miller capacitor around the second stage. An NMOS pair is used because at fast_hot every practical
-lv NMOS carries more off current than the pair's 1.5 nA, so an NMOS mirror on the integrating node
+lv NMOS carries more off current than the pair's 1.5 nA (a device sweep outside the tree,
+doc/failures.rst), so an NMOS mirror on the integrating node
 stops integrating there, while a PMOS of the same size leaks tens of pA. No switch sits on the pair's
 output node y or on vc. The Miller stage keeps y still at every ambient level, so the pair's drains
 see the same voltages throughout and the residual does not grow with the ambient current.
@@ -98,9 +100,11 @@ vc drives two matched PMOS transconductors, each with 2.7 kOhm of rppd degenerat
 header. One is the source into inn through an NMOS switch. The other feeds an NMOS mirror with
 2.5 kOhm of rppd degeneration, whose output is the sink at inp. Cascodes on both sides of the
 mirror take their gate from the mirror's own gate node, so the diode and the sink sit at the same
-drain voltage whether they are saturated or not. Gx is about 150 uS. A replica transconductor at a
-sixteenth of the size, fed from pb, sets the lowest vc through a follower clamp, which puts the
-servo's maximum at 57 uA at slow_cold and beyond 60 uA at the other corners.
+drain voltage whether they are saturated or not. Gx is about 150 uS (the slope of vc against the
+ambient current in a development sweep of the top, schematic, outside the tree). A replica
+transconductor at a sixteenth of the size, fed from pb, sets the lowest vc through a follower
+clamp, which puts the servo's maximum at 57 uA at slow_cold and beyond 60 uA at the other corners
+(max_ua of the ambient bench, ``make signoff``).
 
 With amb or en low, the header is off and the mirror's gate node is pulled to vss, which turns the
 sink's cascode off. The inner node of each switch is pulled to VDD (on the sink's side only while en

@@ -393,6 +393,8 @@ deck that runs the servo lengthens the fallback transient to 30 ms with ``optran
 four corners then leaves the servo's residual only beyond its maximum, the presets hold (27 mV at
 worst, fast_hot), and the loop-break bench takes 40 s at slow_cold again. More Newton iterations
 (itl1 2000, itl2 200) also removed the bad points but tripled the loop-break bench's time.
+The deeper fix, a defined state for every inner node of the servo in power-down (vc, y, the
+header and the switches' inner nodes), is not made; rshunt stands in for it in the simulations.
 
 Servo corner just over its window at one crossing
 -------------------------------------------------
