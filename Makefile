@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest gds lef rules plot-layout plots model-records span-record characteristics crossings range-switch signoff clean $(BENCHES:%=tt-%)
+.PHONY: all test pytest gds lef rules plot-layout plots model-records span-record characteristics crossings range-switch ambient-overrange signoff clean $(BENCHES:%=tt-%)
 
 # WHOLE FRONT END AT TT
 all: gds
@@ -85,6 +85,14 @@ range-switch:
 	  signoff sim $(CONFIG) rangeswitch --corner $$corner --samples 0 --out build/rangeswitch/$$corner -j 1 \
 	    > build/rangeswitch/$$corner.log 2>&1 || { cat build/rangeswitch/$$corner.log; exit 1; }; \
 	  head -n 1 build/rangeswitch/$$corner.log; done
+
+# AMBIENT FALLING BACK FROM BEYOND THE SERVO'S MAXIMUM, OUTSIDE CI
+ambient-overrange: gds
+	@mkdir -p build/overrange
+	@for corner in tt slow_cold slow_hot fast_hot; do \
+	  signoff sim $(CONFIG) overrange --corner $$corner --samples 0 --out build/overrange/$$corner -j 1 \
+	    > build/overrange/$$corner.log 2>&1 || { cat build/overrange/$$corner.log; exit 1; }; \
+	  head -n 1 build/overrange/$$corner.log; done
 
 # TESTS AND SIGN-OFF
 test: pytest rules signoff

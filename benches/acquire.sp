@@ -1,4 +1,4 @@
-Mahlok acquisition of the ambient current after amb rises
+Mahlok acquisition of the ambient current when amb rises, and release when it falls
 .include ../spice/ota.spice
 .include ../spice/feedback.spice
 .include ../spice/cmfb.spice
@@ -8,7 +8,14 @@ Mahlok acquisition of the ambient current after amb rises
 .include ../spice/ambient.spice
 .include ../spice/mahlok_core.spice
 .include ../spice/mahlok.spice
-.param rng=0 amb=1 iamb=40u enop=0
+.param rng=0 amb=1 iamb=40u
+
+* The integrator's tail slews vc at about 0.2 V per ms until the transconductors conduct, and the
+* loop then settles with a time constant of at most 0.3 ms (1.2 ms in the second range). amb stays
+* high for 16 ms, 20 ms in the second range, so that the final value read is the settled one.
+.param thigh={16m+rng*4m}
+.param tfall={1u+thigh}
+.param tstop={tfall+20u}
 
 * SUPPLY, REFERENCE AND ENABLE
 Vdd vdd 0 {vdd}
@@ -21,8 +28,8 @@ Ren en_src en 1k
 Vrng rng_src 0 {rng*vdd}
 Rrng rng_src rng 1k
 
-* AMB RISES AT 100 US WITH A 1 NS EDGE; ENOP HOLDS IT HIGH FOR THE FINAL OPERATING POINT
-Vamb amb_src 0 pwl(0 {enop*amb*vdd} 100u {enop*amb*vdd} 100.001u {amb*vdd})
+* AMB RISES AT 1 US AND FALLS AT TFALL, 1 NS EDGES
+Vamb amb_src 0 pwl(0 0 1u 0 1.001u {amb*vdd} {tfall} {amb*vdd} {tfall+1n} 0)
 Ramb amb_src amb 1k
 
 * TRIM CODE 0
@@ -44,35 +51,53 @@ Iamb inn inp dc {iamb}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
+* TIMES FOR THE CONTROL SECTION
+Vtfall tfall_v 0 {tfall}
+Vtstop tstop_v 0 {tstop}
+
 .control
-* OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
 optran 1 1 1 1u 30m 0
 
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save outp outn tfall_v tstop_v
 
-* FINAL VALUES: THE OPERATING POINT WITH AMB HIGH
-alterparam enop=1
-reset
+* The 5 us step limit keeps at least two hundred points a millisecond, and the edges get fine steps
+* from the breakpoints.
 op
-let final_p = v(outp)
-let final_n = v(outn)
-set final_p = $&final_p
-set final_n = $&final_n
-
-* AMB LOW UNTIL 100 US, THEN THE SERVO ACQUIRES
-alterparam enop=0
-reset
-tran 1u 10m 0 2u
+let tfall_op = v(tfall_v)
+let tstop_op = v(tstop_v)
+set tfall = $&tfall_op
+set tstop = $&tstop_op
+tran 1n $tstop 0 5u
 wrdata acquire.txt v(outp) v(outn)
-let off = (abs(v(outp)-$final_p) gt 10m) + (abs(v(outn)-$final_n) gt 10m)
-let late = (off gt 0)*(time gt 100u)
-let last = length(time)-1
-if late[last]
-  echo "# outputs not within 10 mV of the operating point with amb high at the end of the run"
+
+* FINAL VALUES: THE LAST POINT WITH AMB HIGH, AND THE END OF THE RUN
+let tf = $tfall
+let high = time lt tf
+let last_high = length(time) - 1
+while high[last_high] eq 0
+  let last_high = last_high - 1
 end
-let acquire = (vecmax(time*late)-100u)*1e9
+let last = length(time) - 1
+let high_p = v(outp)[last_high]
+let high_n = v(outn)[last_high]
+let low_p = v(outp)[last]
+let low_n = v(outn)[last]
+echo "final_outp_v = $&high_p"
+echo "final_outn_v = $&high_n"
+
+* ACQUISITION: AFTER AMB RISES
+let off = (abs(v(outp)-high_p) gt 10m) + (abs(v(outn)-high_n) gt 10m)
+let late = (off gt 0)*(time gt 1.001u)*high
+let acquire = (vecmax(time*late)-1.001u)*1e9
 echo "acquire_ns = $&acquire"
+
+* RELEASE: AFTER AMB FALLS
+let off_low = (abs(v(outp)-low_p) gt 10m) + (abs(v(outn)-low_n) gt 10m)
+let late_low = (off_low gt 0)*(time gt tf+1n)
+let release = (vecmax(time*late_low)-tf-1n)*1e9
+echo "release_ns = $&release"
+
 .endc
 .end

@@ -24,6 +24,7 @@ Rrng rng_src rng 1k
 * AMBIENT SERVO
 Vamb amb_src 0 {amb*vdd}
 Ramb amb_src amb 1k
+Vambon ambon 0 {amb}
 
 * TRIM, MAGNITUDE BITS TOGETHER
 Vmag tm 0 {vdd*tmag}
@@ -50,22 +51,32 @@ Rpd inp inn 10meg
 optran 1 1 1 1u 30m 0
 
 save outp outn
-dc ipd -20u 20u 1u
-let vd = v(outp)-v(outn)
-let last = length(vd)-1
-let zt = (vd[last]-vd[0])/40u/1000
-echo "zt_kohm = $&zt"
 
-* DARK RESIDUAL, THEN THE ZERO CODES: MAGNITUDE 0 WITH THE SIGN BIT LOW, THEN HIGH
+* With amb high the servo removes the sweep's current as well, so the sweep's slope says nothing of
+* the transimpedance, and the rows of the sign bit hold amb low: the deck then gives the residual
+* alone. The sweep with amb high also cost ngspice a fallback transient operating point at nearly
+* every point, minutes a run.
+let servo = @vambon[dc]
+if servo lt 0.5
+  dc ipd -20u 20u 1u
+  let vd = v(outp)-v(outn)
+  let last = length(vd)-1
+  let zt = (vd[last]-vd[0])/40u/1000
+  echo "zt_kohm = $&zt"
+end
+
+* RESIDUAL, THEN THE ZERO CODES: MAGNITUDE 0 WITH THE SIGN BIT LOW, THEN HIGH
 op
 let zero_low = v(outp)-v(outn)
 let residual = zero_low*1000
 echo "residual_mv = $&residual"
-set zero_low = $&zero_low
-alterparam tsgn=1
-reset
-op
-let split = abs(v(outp)-v(outn)-$zero_low)*1000
-echo "trim_zero_split_mv = $&split"
+if servo lt 0.5
+  set zero_low = $&zero_low
+  alterparam tsgn=1
+  reset
+  op
+  let split = abs(v(outp)-v(outn)-$zero_low)*1000
+  echo "trim_zero_split_mv = $&split"
+end
 .endc
 .end

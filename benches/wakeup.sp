@@ -47,6 +47,9 @@ Iamb inn inp dc {iamb}
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
+* SETTLING BAND: 5 MV IN THE DARK, 10 MV WITH THE SERVO ON
+Vtol tol 0 {5m+5m*amb}
+
 * PRESET: THE POWERED-DOWN FRONT END HOLDS THESE AS CHARGE UNTIL EN RISES
 .ic v(outp)={vpre*vdd} v(outn)={vpre*vdd} v(inp)={vpre*vdd} v(inn)={vpre*vdd}
 
@@ -63,6 +66,7 @@ let ref_p = v(outp)
 let ref_n = v(outn)
 let ref_vcmref = v(xdut.vcmref)
 let ref_pb = v(xdut.pb)
+let ref_tol = v(tol)
 let ref_cm_error = abs((ref_p+ref_n)/2-ref_vcmref)*1000
 echo "ref_cm_error_mv = $&ref_cm_error"
 let supply = v(vdd)
@@ -71,6 +75,7 @@ set ref_p = $&ref_p
 set ref_n = $&ref_n
 set ref_vcmref = $&ref_vcmref
 set ref_pb = $&ref_pb
+set tol = $&ref_tol
 
 * PRESET HIGH, THEN LOW
 alterparam enop=0
@@ -89,8 +94,8 @@ foreach preset 1 0
   let held_p = v(outp)[idx]
   let held_n = v(outn)[idx]
   echo "preset_$preset: outputs $&held_p $&held_n V at the edge"
-  let off_p = abs(v(outp)-$ref_p) gt 5m
-  let off_n = abs(v(outn)-$ref_n) gt 5m
+  let off_p = abs(v(outp)-$ref_p) gt $tol
+  let off_n = abs(v(outn)-$ref_n) gt $tol
   let off_out = (off_p + off_n) gt 0
   let settle = (vecmax(time*off_out)-edge)*1e9
   let off_vcmref = abs(v(xdut.vcmref)-$ref_vcmref) gt 5m
@@ -99,7 +104,7 @@ foreach preset 1 0
   let pb_settle = (vecmax(time*off_pb)-edge)*1e9
   let last = length(time)-1
   if off_out[last]
-    echo "# preset_$preset: outputs not within 5 mV of the enabled operating point at the end of the window"
+    echo "# preset_$preset: outputs not within the settling band of the enabled operating point at the end of the window"
   end
   if $preset eq 1
     let held = min(held_p, held_n)

@@ -54,6 +54,7 @@ LABELS = {
     "ac.fhp_hz": ("Lower -3 dB corner", "0.5 pF on each output"),
     "ambient.match_pct": ("Sink against source", "ambient from 10 uA to the servo's maximum, over the sink"),
     "ambient.leak_na": ("Servo current into a summing node", "servo off, dark"),
+    "acquire.acquire_ns": ("Acquisition to 10 mV", "amb rises with 40 uA of ambient current"),
 }
 
 
@@ -80,8 +81,8 @@ def view(figure, netlists):
 
 
 def ambient(row):
-    """A row of the servo: its bench is the servo's own, or it runs with amb high."""
-    return row["figure"].startswith("ambient.") or row.get("at", {}).get("amb", 0) == 1
+    """A row of the servo: its bench is one of the servo's own, or it runs with amb high."""
+    return row["figure"].startswith(("ambient.", "acquire.")) or row.get("at", {}).get("amb", 0) == 1
 
 
 def rows_of(name):

@@ -304,6 +304,56 @@ three extracted cells.
      - at most 1.2
      - servo schematic, three cells extracted
      - supply bench, signoff run signoff/mahlok.toml
+   * - ambient_acquire
+     - rng low
+     - 5.087e+06
+     - 8.522e+06
+     - 6.892e+06
+     - 2.179e+06
+     - ns
+     - at most 1000
+     - servo schematic, three cells extracted
+     - acquire bench, signoff run signoff/mahlok.toml
+   * - ambient_acquire_low
+     - rng high
+     - 5.528e+06
+     - 9.599e+06
+     - 7.575e+06
+     - 2.812e+06
+     - ns
+     - at most 1000
+     - servo schematic, three cells extracted
+     - acquire bench, signoff run signoff/mahlok.toml
+   * - ambient_acquire_mismatch
+     - rng low
+     - –
+     - 7.017e+06 to 1.068e+07 (40 runs)
+     - –
+     - –
+     - ns
+     - at most 1000
+     - servo schematic, three cells extracted
+     - acquire bench, signoff run signoff/mahlok.toml
+   * - ambient_wakeup
+     - rng low
+     - 3000
+     - 3000
+     - 3000
+     - 3000
+     - ns
+     - at most 1000
+     - servo schematic, three cells extracted
+     - wakeup bench, signoff run signoff/mahlok.toml
+   * - ambient_wakeup_low
+     - rng high
+     - 3000
+     - 3000
+     - 3000
+     - 3000
+     - ns
+     - at most 1000
+     - servo schematic, three cells extracted
+     - wakeup bench, signoff run signoff/mahlok.toml
 
 .. END AMBIENT
 
@@ -322,13 +372,56 @@ range the same bench gives 21.9 and 25.3 nA (``signoff sim signoff/mahlok.toml n
 --at amb=1 --at iamb=4e-5 --at rng=1 --at temp=27,125``), within the second range's own 40 nA but
 held by no row with the servo on.
 
-Acquisition is slow until a fast acquisition window exists. After amb rises with 40 uA present,
-both outputs come within 10 mV of their final value 5.1 ms later at tt (the acquire bench,
-``signoff sim signoff/mahlok.toml acquire --corner tt``, three cells extracted, servo schematic).
-vc first slews down from VDD at the tail current's rate for about 3.3 ms before the transconductors
-conduct, and the loop then settles with its own time constant. Until then the outputs carry the
-ambient as they do with amb low. After en rises with amb high, the servo starts from whatever state
-vc kept in power-down, where it floats, and it also needs milliseconds; no bench runs that case.
+Acquisition is slow: the integrator's 1.5 nA tail slews vc at about 0.2 V per ms. After amb rises
+with 40 uA present, both outputs come within 10 mV of their final value 2.18 to 8.52 ms later over
+the four corners, and 2.81 to 9.60 ms later in the second range (acquire_ns of the acquire bench,
+``make signoff``, three cells extracted, servo schematic). vc first slews down from VDD for about
+3.3 ms at tt before the transconductors conduct, and the loop then settles with its own time
+constant; until then the outputs carry the ambient as they do with amb low. The rows that hold the
+acquisition and the wake-up with amb high to 1 us (ambient_acquire, ambient_acquire_low,
+ambient_acquire_mismatch, ambient_wakeup and ambient_wakeup_low) are not met and stand on
+signoff/pending. The plot shows both outputs at tt after amb rises (``python3 doc/plots.py``, acquire
+bench at tt, three cells extracted, servo schematic).
+
+.. image:: plot_acquire.png
+   :width: 100%
+
+An acquisition window of about 1 us after amb or en rises, in which a fast stage acquires the
+ambient current, is drawn up as a candidate block, spice/ambient_window.spice. In the top it met
+those rows at the four corners (302 to 378 ns after amb rises, 171 to 268 ns in the second range,
+and 299 to 489 ns after an enable; ``signoff sim`` of the acquire and wakeup benches with that block
+in the top, three cells extracted), but ngspice's operating points with amb high then failed at tt
+and the ambient bench stopped at slow_cold, so it is not in the top (doc/failures.rst).
+
+Every change of en, amb and rng with 40 uA of ambient current present, with the servo as built (three
+cells extracted, servo schematic, in every run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition
+     - Settles within
+     - Figure and run
+   * - en rises with amb high
+     - more than 3 us at every corner
+     - settle_ns of the wakeup bench, 3000 ns at every corner in both ranges, the end of its run
+       (rows ambient_wakeup and ambient_wakeup_low, ``make signoff``); the servo restarts from the
+       state that vc kept in power-down, where it floats
+   * - amb rises
+     - 2.18 to 8.52 ms, 2.81 to 9.60 ms with rng high
+     - acquire_ns of the acquire bench (rows ambient_acquire and ambient_acquire_low, ``make signoff``)
+   * - amb falls
+     - 23 to 52 ns, 9 to 13 ns with rng high
+     - release_ns of the same acquire runs: both outputs within 10 mV of their value 20 us later,
+       printed by no row
+   * - rng changes with amb high
+     - 12 ns
+     - ambient_range, the range bench, ``make signoff``
+   * - ambient current above the servo's maximum (80 uA) falls back to 40 uA
+     - 0.63 to 4.57 ms
+     - recover_us of the overrange bench, ``make ambient-overrange``, outside CI (627, 2608, 4569 and
+       3290 us at fast_hot, tt, slow_cold and slow_hot); act stays high, so the slow integrator
+       alone brings the servo back from its limit
 
 Pins
 ----
@@ -1122,9 +1215,10 @@ What is not covered
 - Nothing measures the current into the integrator's node y on its own. The plan's budget there is
   100 pA at fast_hot, gate tunnelling included. Its effect is in the residual rows, which hold the
   pair's offset and that current together, over 40 mismatch runs at fast_hot.
-- Wake-up and acquisition with amb high take milliseconds, and no row holds them until the fast
-  acquisition window is built. The servo's noise in the second range and the sink against the
-  source over mismatch are printed by no row either.
+- Wake-up and acquisition with amb high take milliseconds; their rows stand on signoff/pending
+  until an acquisition window is in the top. The release after amb falls and the recovery from
+  ambient current beyond the servo's maximum are printed by no row. The servo's noise in the second
+  range and the sink against the source over mismatch are printed by no row either.
 - The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from
   above through openings in the Metal3 obstruction. No pin reaches the cell's edge.
 - The cells are extracted with capacitance only. The Metal2 and Metal3 wiring between each range

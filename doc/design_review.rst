@@ -329,8 +329,10 @@ Ambient light
 
 Findings 17 to 20 came from the review of the plan's ambient-light servo, which ran short decks of
 single devices and legs and built no servo. All four were fixed in the servo as built, which also
-departs from the plan where the plan failed on the kit (doc/failures.rst). Figures are from
-``make signoff`` with the servo as a schematic beside the three extracted cells.
+departs from the plan where the plan failed on the kit (doc/failures.rst). Finding 21 came from the
+servo as built, and is not fixed: its window is drawn up as a candidate block that is not in the
+top. Figures are from ``make signoff`` with the servo as a schematic beside the three extracted
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +381,21 @@ departs from the plan where the plan failed on the kit (doc/failures.rst). Figur
        beyond 60 uA elsewhere, where sink and source still follow each other.
      - Own rows ambient_match (3.9% at worst from 10 uA to the maximum) and ambient_crossings
        (1 at every corner). The loopbreak bench prints servo_split_ua with amb high.
+   * - 21
+     - With amb high, the integrator's tail slews vc at about 0.2 V per ms, so after every enable and
+       every rise of amb the outputs stay overloaded for milliseconds. Holding vc through sleep
+       fails: 1 nA droops it by 0.1 V per ms at fast_hot.
+     - Misses the 1 us wake-up with amb high
+     - Not fixed in the top. The candidate spice/ambient_window.spice opens a window of 0.85 to
+       1.11 us whenever amb and en are both high after either was low, in which a degenerated PMOS
+       pair at 10 uA a side drives the integrator's node y and the second stage runs at about
+       40 uA. In the top it met the rows below at the four corners, but ngspice's operating points
+       with amb high then failed at tt and the ambient bench stopped at slow_cold
+       (doc/failures.rst).
+     - Own rows ambient_acquire (2.18 to 8.52 ms), ambient_acquire_low (2.81 to 9.60 ms),
+       ambient_acquire_mismatch, ambient_wakeup and ambient_wakeup_low (not settled within the
+       wakeup bench's 3 us), every limit 1000 ns, all on signoff/pending. With the candidate:
+       302 to 378 ns, 171 to 268 ns, and 299 to 489 ns after an enable (``signoff sim``).
 
 Minor points
 ------------

@@ -407,3 +407,162 @@ the transimpedance in the servo's loop.
 Not fixed: a tail current about 10% lower (a 53-unit diode in the tail divider for 48) would bring
 the corner near 1.8 kHz there and leave the second range's lowest corner, 129 Hz at slow_hot, near
 117 Hz. It needs the whole sign-off run again and has not been made.
+
+Acquisition window losing 400 ns to the integrator's parked state
+-----------------------------------------------------------------
+
+The first window raised the acquisition to a fast stage but left the servo's off state as it was:
+with amb low the integrator's steering drives y down to 0.38 V and vc up to VDD. When amb rose, the
+fast stage first had to pull y up by 0.4 V through Ci while the second stage held vc at VDD, and the
+outputs did not move for 400 ns; the acquisition took 885 ns at tt (a development deck of the top,
+schematic, outside the tree).
+
+Fix: a narrow PMOS (XMpk) joins y and vc while the servo is off, so the second stage parks as a
+diode near its own bias, and vc starts 0.3 V from its working point. The same deck then gave 226 ns.
+
+Ringing of the window's loop with the 9 uA second stage
+-------------------------------------------------------
+
+With the park switch and the second stage at its old 9 to 19 uA, the window's loop rang for more
+than a microsecond and left 34 mV at the handover at fast_hot. Its gm of about 0.25 mS puts the
+Miller capacitor's right-half-plane zero near 3 MHz, beside the window's 2 MHz crossover, and the
+same current limits vc's downward slew to about 0.5 V/us.
+
+Fix: XMl at about 40 uA (only while amb and en are high) and XMdp widened to 450/1 um, so the zero
+moves near 11 MHz and vc slews with the fast stage. The wider XMdp also keeps y where the pair's
+mirror needs it: at 40 uA with the old XMdp the residual moved by -1.9 mV at tt.
+
+Junction leakage of the switch on y
+-----------------------------------
+
+A 2 um PMOS between the fast stage and y, its far side pulled to vss, moved the servo's residual by
+-3.6 mV at slow_hot and -1.4 mV at fast_hot (development deck). The kit's PSP model gives its drain
+on y about 0.2 nA of gate-edge junction current at 125 C, 0.29 nA with the far side at vss against
+0.07 nA with both sides at y's voltage; an NMOS junction leaks about a hundredth of that. A dummy
+PMOS on the mirror's diode node did not cancel it, because that node sits 0.14 V higher and the
+leakage depends steeply on the junction voltage.
+
+Fix: the switch is 1 um wide and the park switch 0.3 um, with the far side of the switch held at
+vss by XMzd, so its gate is at least 0.3 V above both ends. The remaining shift is about -0.5 mV.
+
+Systematic offset of the fast stage
+-----------------------------------
+
+The first fast stage left the outputs 4 to 9 mV apart at the end of the window, against the slow
+integrator's -2 to -6 mV, so the handover moved each output by up to 7.6 mV. Its NMOS mirrors ran
+in weak inversion at 0.35 V of drain voltage while their copies sat at 0.66 and 0.78 V, and gained
+8 to 11% of current from it.
+
+Fix: the PMOS mirror of the fast stage at XMdp's current density, so its diode sits at y's voltage
+and both NMOS copies see the same drain voltage, and 10 kOhm of rppd in each NMOS mirror's source.
+The fast stage's offset fell to 0.3 to 0.7 mV (operating point with the window held open, same deck).
+The rppd resistors were taken out again while the solver failures below were searched for, and were
+not put back: the NMOS mirrors are 8/4 um without degeneration. The fast stage's offset was not
+measured again on its own; the acquire bench's 10 mV band includes the step at the handover.
+
+Second range too slow in the window
+-----------------------------------
+
+At a quarter of the transimpedance the window's loop crossed near 0.5 MHz, and the second range
+settled in 693 to 1171 ns, over the 1 us row at slow_hot. Less degeneration sped the second range up
+but made the main range ring.
+
+Fix: rng adds three more output units to the fast stage's mirrors, so its transconductance is four
+times as large in the second range and the loop crosses where it does in the main range.
+
+Solver stops in the window's resistor delay
+-------------------------------------------
+
+The first window used six rhigh segments (1.7 MOhm) into 2 pF. The acquire bench stopped at tt and
+at slow_cold with "timestep too small" while the delay node ramped, the overrange bench's operating
+point failed with every node voltage NaN, amb and en included, and the dc bench's transient operating
+point failed at slow_cold with amb high. A single 600 um segment had failed the same way. With the
+body terminal at VDD instead of vss the overrange operating point converged, but the acquire bench
+still stopped at slow_cold. With the six segments replaced by ideal resistors the failing acquire run
+went through; with rppd segments it stopped as well. A tighter truncation-error tolerance
+(trtol = 1) or a 0.2 us step limit let one failing acquire run through and were not tried further.
+
+Fix: a transistor current from the bias empties or fills the 2 pF instead. It needs no resistor. The
+cause inside the resistor models was not found.
+
+No operating point with the park switch
+---------------------------------------
+
+With the park switch XMpk, the operating point with amb low failed at slow_cold: dynamic and true
+gmin stepping and source stepping all failed, and ngspice's transient operating point took about
+90 s or stopped with "timestep too small". Holding the fast stage's inner nodes with small pulls and
+putting an NMOS enable (XMns) in its mirrors' sources did not help. Taking devices out one at a time
+in a development deck at slow_cold (acquire deck, amb low) found it: without XMpk the operating point
+converged by dynamic gmin stepping. With the servo off, the header XMhd is open, so the node behind
+it (hdr), the replica and XMl's gate were defined by leakage only; without XMpk, vc was held at VDD
+by the second stage anyway, but with y joined to vc the pair y, vc rested on that leakage too.
+
+Fix: XMhz, a 0.3/0.13 um NMOS, holds hdr at vss while the servo is off. The same deck then
+converged by dynamic gmin stepping in seconds, and the dc bench at slow_cold with amb high took 24 s
+instead of 5 min 48 s.
+
+No operating point with amb high while the delay rested at VDD
+--------------------------------------------------------------
+
+The first delay charged the 2 pF from vss with 0.6 uA and closed the window when it reached the
+inverter's threshold, so with amb high the DC state had dly at VDD. Every gmin stepping of ngspice
+starts with large conductances from every node to ground, which hold a node driven by 0.6 uA near
+vss long after the logic gates have resolved: on the way, the solver saw the window open, the fast
+stage running and a latch (XMdk) that flipped as gmin fell, and it failed. The dc bench with amb high
+at slow_cold in the second range then failed its operating point after the sign bit changed.
+
+Fix: the delay inverted. XMdd fills dly to VDD while act is low, a sink mirrored from the tail
+divider empties it when act rises, and the window closes with dly at vss, where the gmin steps also
+pull it. The same operating points then converged by dynamic gmin stepping (development deck of the
+dc bench at slow_cold, amb high, second range: 33 s for both).
+
+Stop after a long step inside the window
+----------------------------------------
+
+In the second range at tt and slow_cold, the acquire bench stopped inside the window with "timestep
+too small" at the node ibias. The loop had settled, the step had grown to 0.5 us, and from the next
+point no step converged. With the step limited to 0.1 us the same run went through, and so did it
+with the trapezoidal method; the acquire_ns figures agreed within 2 ns.
+
+Fix: a bench source with a corner every 0.1 us from 1 to 4 us, so that ngspice puts a breakpoint
+there and the step stays short through the window; the rest of the run keeps its 5 us limit. The
+source left the acquire bench together with the window (below), and goes back with it.
+
+Minutes of fallback operating points with amb high at tt
+--------------------------------------------------------
+
+With the second stage at about 40 uA, ngspice's Newton steps (dynamic and true gmin stepping, source
+stepping) failed for most operating points with amb high at tt, and every one fell back to the
+30 ms transient operating point, about 100 s each: the stb bench at tt took 884 s, the loop-break
+bench 404 s (``signoff sim`` of the ac, noise, stb, pulse, loopbreak, range and supply benches with
+amb high at the four corners). The other corners converged by Newton in nearly every run. In a
+development deck of the stb bench at tt, the operating point converged by gmin stepping with XMl at
+4 um (about 9 uA) and failed from 6 um up; the wider XMdp, the clamp's width, more iterations
+(itl1 1000), more gmin or source steps (100 each) and a nodeset on y and vc did not change that.
+The 40 uA was needed by the window's loop (above).
+
+Tried: a 5 ms fallback instead of 30 ms. The window takes the servo near its state within
+microseconds, and the handover decays with at most 1.2 ms; the same deck gave -3.00086 mV with 5 ms
+against -3.00085 mV with 30 ms, in 47 s instead of 215 s for its two operating points. But the
+ambient bench's sweep of the ambient current then stopped at slow_cold ("Transient op failed,
+timestep too small" at its second point) and printed no match_pct at fast_hot, so ambient_match and
+ambient_leakage would no longer have been measured, and one sign-off run of the whole front end
+was heading for more than an hour on 8 cores against 22.5 minutes before.
+
+Not fixed: the window stays out of the top. Its netlist is kept as spice/ambient_window.spice
+(subcircuit mahlok_ambient_window), with the 5 ms fallback taken out again, and the rows of the
+acquisition and of the wake-up with amb high stay on signoff/pending with the figures of the servo
+as built and the best figures of the window. The next attempt starts at the second stage's current:
+a window loop that keeps its margin with about 9 uA (a nulling resistor in series with Ci, for
+instance), or an operating point that ngspice finds with 40 uA.
+
+The dc bench's sweep of the photodiode current also fell back at nearly every point with amb high,
+minutes a run and more than ten minutes for the 40 mismatch runs at fast_hot, with the window and,
+less often, without it (a development deck of the dc bench at tt with the servo as built). With amb
+high the servo removes the sweep's current too, so the sweep measures nothing there and no row
+reads it: the deck now runs the sweep and the sign bit's pair of operating points with amb low only.
+
+The wakeup bench had taken the 30 ms fallback too, for its runs with amb high; its dark runs over
+mismatch at slow_cold then took about 4 minutes each instead of seconds, because their enabled
+operating point falls back as well. With the window out of the top, the wakeup deck keeps ngspice's
+own 10 us fallback.

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -24,6 +25,9 @@ RANGE_EDGES = (1e-6, 3e-6)  # rng changes in the range bench, seconds
 AMBIENT = ["amb=1", "iamb=4e-5"]  # servo on, 40 uA of ambient current
 AMBIENT_RUN = "tt_amb_1.0_iamb_4e-05_rng_{}"
 AMBIENT_CORNER = (100, 2e3)  # allowed high-pass corner, Hz
+ACQUIRE_EDGE = 1.001e-6  # amb rises in the acquire bench, seconds
+ACQUIRE_BAND = 10e-3  # settling band of the acquire bench, volts
+ACQUIRE_SHOWN = 10e-3  # time shown after amb rises, seconds
 MID_BAND = 1e5  # the ac bench's reference frequency with amb high
 FOLLOW_MV = 10  # residual within which the ambient bench counts the servo as following
 SAMPLES = 40
@@ -53,6 +57,32 @@ def out_folder(words):
     return Path(words[words.index("--out") + 1])
 
 
+# signoff sim ends with exit code 1 when a row misses its limit. A row on signoff/pending misses by
+# design and a stretch row gates nothing, so their misses don't stop a plot; any other row that
+# isn't met does.
+def stretch_rows(path):
+    configuration = tomllib.loads(path.read_text())
+    rows = {row["name"] for row in configuration.get("spec", []) if row.get("stretch")}
+    included = configuration.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows |= stretch_rows(ROOT / name)
+    return rows
+
+
+def pending_rows(pending_text, configuration):
+    rows = set()
+    for line in pending_text.splitlines():
+        words = line.split(maxsplit=1)
+        if words and not words[0].startswith("#") and words[0].startswith(f"{configuration}:spec:"):
+            rows.add(words[0].split(":", 2)[2])
+    return rows
+
+
+def only_pending_missed(log_text, allowed):
+    unmet = re.findall(r"^row (\S+), (?!met\b)(\w+)", log_text, flags=re.MULTILINE)
+    return bool(unmet) and all(row in allowed and status == "missed" for row, status in unmet)
+
+
 def simulate(words):
     bench = words[3]
     log = out_folder(words).with_suffix(".log")
@@ -60,7 +90,8 @@ def simulate(words):
     with open(log, "w") as stream:
         status = subprocess.run(words, stdout=stream, stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    if status != 0:
+    allowed = pending_rows((ROOT / "signoff" / "pending").read_text(), Path(CONFIG).stem) | stretch_rows(ROOT / CONFIG)
+    if status != 0 and not only_pending_missed(text, allowed):
         tail = "\n".join(text.splitlines()[-8:])
         raise PlotError(f"{bench}: signoff sim ended with exit code {status}; see {log}\n{tail}")
     print(text.splitlines()[0] if text else f"{bench}: no output", flush=True)
@@ -251,6 +282,42 @@ def plot_ambient(words):
     save(plot, words, "plot_ambient.png")
 
 
+def finish_time_panel(axes, limits, label, title):
+    axes.set_xlim(*limits)
+    axes.set_xlabel(label)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper right", fontsize=8)
+
+
+def finish_output_plot(plot, panels, words, title, name):
+    panels[0].set_ylabel("voltage (V)")
+    plot.suptitle(title)
+    save(plot, words, name)
+
+
+def plot_acquire(words):
+    plot, panels = figure(2, sharey=True)
+    for axes, (rng, label) in zip(panels, RANGES):
+        folder = run_folder(words, f"tt_iamb_4e-05_rng_{rng}")
+        path = folder / "acquire.txt"
+        time, outp, outn = read_table(path, ["time", "v(outp)", "v(outn)"])
+        log = folder / "run.log"
+        settle = printed(log, "acquire_ns")
+        finals = (printed(log, "final_outp_v"), printed(log, "final_outn_v"))
+        shown = time < ACQUIRE_EDGE + ACQUIRE_SHOWN
+        after = (time[shown] - ACQUIRE_EDGE) * 1e3
+        for trace, final, name, style in zip((outp, outn), finals, ("outp", "outn"), ("-", "--")):
+            line, = axes.plot(after, trace[shown], linestyle=style, label=name)
+            axes.axhspan(final - ACQUIRE_BAND, final + ACQUIRE_BAND, color=line.get_color(), alpha=0.15)
+        axes.axvline(settle * 1e-6, color="red", linestyle=":", linewidth=1, label=f"within 10 mV, {settle * 1e-6:.2f} ms")
+        finish_time_panel(axes, (-0.2, ACQUIRE_SHOWN * 1e3), "time after amb rises (ms)",
+                          f"{label}, bands: final value ±10 mV")
+
+    finish_output_plot(plot, panels, words, "Acquisition of 40 uA of ambient current after amb rises, tt",
+                       "plot_acquire.png")
+
+
 def plot_pulse(words):
     folder = run_folder(words, "tt")
     path = folder / "pulse.txt"
@@ -290,15 +357,9 @@ def plot_wakeup(words):
         axes.plot(time * 1e9, outn, linestyle="--", label="outn")
         axes.axvline(edge, color="0.4", linestyle=":", label="en rises")
         axes.axvline(edge + 1000, color="red", linestyle=":", linewidth=1, label="1 us after en")
-        axes.set_xlim(0, 1100)
-        axes.set_xlabel("time (ns)")
-        axes.set_title(f"Preset to {rail}, settled to 5 mV in {settle:.0f} ns", fontsize=10)
-        axes.grid(True, alpha=0.3)
-        axes.legend(loc="upper right", fontsize=8)
+        finish_time_panel(axes, (0, 1100), "time (ns)", f"Preset to {rail}, settled to 5 mV in {settle:.0f} ns")
 
-    panels[0].set_ylabel("voltage (V)")
-    plot.suptitle("Wake-up from either rail at slow_cold")
-    save(plot, words, "plot_wakeup.png")
+    finish_output_plot(plot, panels, words, "Wake-up from either rail at slow_cold", "plot_wakeup.png")
 
 
 def plot_loopbreak(words):
@@ -421,6 +482,7 @@ def plots():
         (command("ac", ["tt"], at=["rng=0,1"], out="ac_ranges"), plot_ranges),
         (command("ac", ["tt"], at=AMBIENT + ["rng=0,1"], out="ac_ambient"), plot_ambient_ranges),
         (command("ambient", CORNERS), plot_ambient),
+        (command("acquire", ["tt"], at=["iamb=4e-5", "rng=0,1"]), plot_acquire),
         (command("pulse", ["tt"]), plot_pulse),
         (command("wakeup", ["slow_cold"]), plot_wakeup),
         (command("loopbreak", ["tt", "slow_cold"]), plot_loopbreak),

@@ -1,0 +1,64 @@
+Mahlok ambient current falling from beyond the servo's maximum back into its range
+.include ../spice/ota.spice
+.include ../spice/feedback.spice
+.include ../spice/cmfb.spice
+.include ../spice/antilock.spice
+.include ../spice/bias.spice
+.include ../spice/trimdac.spice
+.include ../spice/ambient.spice
+.include ../spice/mahlok_core.spice
+.include ../spice/mahlok.spice
+.param rng=0 amb=1 iamb=40u iover=80u
+
+* SUPPLY, REFERENCE AND ENABLE
+Vdd vdd 0 {vdd}
+Vib ibsup 0 {vdd+0.6}
+Iib ibsup ibias 10u
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+
+* RANGE AND AMBIENT SERVO
+Vrng rng_src 0 {rng*vdd}
+Rrng rng_src rng 1k
+Vamb amb_src 0 {amb*vdd}
+Ramb amb_src amb 1k
+
+* TRIM CODE 0
+Vtrim tsrc 0 0
+Rt0 tsrc t0 1k
+Rt1 tsrc t1 1k
+Rt2 tsrc t2 1k
+Rt3 tsrc t3 1k
+Rt4 tsrc t4 1k
+Rt5 tsrc t5 1k
+
+Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
+Clp outp 0 0.5p
+Cln outn 0 0.5p
+
+* PHOTODIODE, DARK; AMBIENT FROM IOVER TO IAMB AT 10 US
+Ipd inn inp dc 0
+Iamb inn inp pwl(0 {iover} 10u {iover} 10.01u {iamb})
+Cpd inp inn 1p
+Rpd inp inn 10meg
+
+.control
+optran 1 1 1 1u 30m 0
+
+set wr_singlescale
+set wr_vecnames
+save outp outn
+
+* The slow integrator alone brings the servo back from its limit, so the run lasts milliseconds.
+op
+tran 1n 8m 0 5u
+wrdata overrange.txt v(outp) v(outn)
+let last = length(time)-1
+let final_p = v(outp)[last]
+let final_n = v(outn)[last]
+let off = (abs(v(outp)-final_p) gt 10m) + (abs(v(outn)-final_n) gt 10m)
+let late = (off gt 0)*(time gt 10.01u)
+let recover = (vecmax(time*late)-10.01u)*1e6
+echo "recover_us = $&recover"
+.endc
+.end

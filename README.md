@@ -140,11 +140,21 @@ the photodiode (the leakage row with amb low). The servo is a schematic in every
 | ambient_noise | at most 20 nA | servo schematic | 15.8 (27 C), 17.6 (125 C) | – | – | – | met |
 | ambient_range | at most 1000 ns | servo schematic | 2.05 | 1.90 | 2.34 | 12.0 | met |
 | ambient_supply | at most 1.2 mA | servo schematic | 0.913 | – | – | – | met |
+| ambient_acquire | at most 1000 ns | servo schematic | 5.09 ms | 8.52 ms | 6.89 ms | 2.18 ms | missed, pending |
+| ambient_acquire_low | at most 1000 ns | servo schematic | 5.53 ms | 9.60 ms | 7.57 ms | 2.81 ms | missed, pending |
+| ambient_acquire_mismatch | at most 1000 ns, 40 samples | servo schematic | – | 7.02 to 10.7 ms | – | – | missed, pending |
+| ambient_wakeup | at most 1000 ns | servo schematic | 3000 | 3000 | 3000 | 3000 | missed, pending (not settled at the end of the bench's 3 us) |
+| ambient_wakeup_low | at most 1000 ns | servo schematic | 3000 | 3000 | 3000 | 3000 | missed, pending (not settled at the end of the bench's 3 us) |
 
 The residual is the differential output with no pulse. ambient_match takes the sink against the
 source from 10 uA up to the servo's maximum (57 uA at slow_cold, beyond the bench's 60 uA at the
-other corners). After amb rises, the servo needs milliseconds to acquire the ambient (5.1 ms at tt,
-acquire bench), which no row holds until a fast acquisition window exists.
+other corners). After amb rises, the servo needs milliseconds to acquire the ambient, and after an
+enable with amb high the outputs have not settled by the end of the wakeup bench's 3 us: the five
+rows of acquisition and wake-up with amb high are not met and stand on signoff/pending. An
+acquisition window drawn up as a candidate block, spice/ambient_window.spice, met them at the four
+corners (302 to 489 ns, `signoff sim` with the block in the top), but ngspice's operating points with
+amb high then failed at tt and the ambient bench stopped at slow_cold, so it is not in the top
+(doc/failures.rst).
 
 The trimmed offset of the second range keeps the code that the production trim picked in the main
 range at 27 C. The second-range rows at fast_hot over mismatch use the operating bench at 80 uA.
@@ -199,8 +209,10 @@ in both ranges with the three cells drawn. doc/crossings.rst holds every figure,
 197 ns) and ambient_corner at fast MOS, slow passives, -40 C and 1.32 V, where the servo's corner
 is 2002 Hz against 2000 Hz. The trim span's thinnest point is recorded by `make span-record`, above.
 
-All four configurations end in SIGNOFF PASS. signoff/pending, which `make test` prints, holds one
-row, the servo's corner at the crossing named above, which no configuration of CI runs.
+The configurations of the core, the bias block and the trim DAC end in SIGNOFF PASS, and that of the
+whole front end in SIGNOFF OPEN: signoff/pending, which `make test` prints, holds its five rows of
+acquisition and wake-up with amb high, and the servo's corner at the crossing named above, which no
+configuration of CI runs.
 
 ## Faults
 
@@ -236,6 +248,7 @@ on signoff/pending.
 | `make characteristics` | writes the datasheet's characteristics tables from the results of the last `make signoff` |
 | `python3 -m mahlok.trim --offsets FILE` | runs the production trim on a part's measured offsets, one `code offset_mv` pair a line; exit 0 pass, 1 fail, 2 unreadable |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI, a few minutes) |
+| `make ambient-overrange` | runs the overrange bench at the four corners: 80 uA of ambient current with amb high falls to 40 uA, and the time until both outputs stay within 10 mV of their final value (outside CI, about a minute) |
 | `make range-switch` | runs the range switches alone at tt and slow_cold and prints their on-resistance and gate capacitance (outside CI, seconds) |
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS files and LEF abstracts and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
