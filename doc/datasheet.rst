@@ -415,7 +415,7 @@ cells extracted, servo schematic, in every run):
      - release_ns of the same acquire runs: both outputs within 10 mV of their value 20 us later,
        printed by no row
    * - rng changes with amb high
-     - 12 ns
+     - 2 to 12 ns
      - ambient_range, the range bench, ``make signoff``
    * - ambient current above the servo's maximum (80 uA) falls back to 40 uA
      - 0.63 to 4.57 ms
