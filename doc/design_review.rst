@@ -387,7 +387,8 @@ cells.
        fails: 1 nA droops it by 0.1 V per ms at fast_hot.
      - Misses the 1 us wake-up with amb high
      - Not fixed in the top. The candidate spice/ambient_window.spice opens a window of 0.85 to
-       1.11 us whenever amb and en are both high after either was low, in which a degenerated PMOS
+       1.11 us (window_us of the acquire bench, ``signoff sim`` with the block in the top, three
+       cells extracted) whenever amb and en are both high after either was low, in which a degenerated PMOS
        pair at 10 uA a side drives the integrator's node y and the second stage runs at about
        40 uA. In the top it met the rows below at the four corners, but ngspice's operating points
        with amb high then failed at tt and the ambient bench stopped at slow_cold
@@ -395,7 +396,8 @@ cells.
      - Own rows ambient_acquire (2.18 to 8.52 ms), ambient_acquire_low (2.81 to 9.60 ms),
        ambient_acquire_mismatch, ambient_wakeup and ambient_wakeup_low (not settled within the
        wakeup bench's 3 us), every limit 1000 ns, all on signoff/pending. With the candidate:
-       302 to 378 ns, 171 to 268 ns, and 299 to 489 ns after an enable (``signoff sim``).
+       302 to 378 ns, 171 to 268 ns, and 299 to 489 ns after an enable (``signoff sim`` with
+       the block in the top, three cells extracted).
 
 Minor points
 ------------

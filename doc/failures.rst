@@ -424,7 +424,8 @@ Ringing of the window's loop with the 9 uA second stage
 -------------------------------------------------------
 
 With the park switch and the second stage at its old 9 to 19 uA, the window's loop rang for more
-than a microsecond and left 34 mV at the handover at fast_hot. Its gm of about 0.25 mS puts the
+than a microsecond and left 34 mV at the handover at fast_hot (a development run of the window,
+not kept). Its gm of about 0.25 mS puts the
 Miller capacitor's right-half-plane zero near 3 MHz, beside the window's 2 MHz crossover, and the
 same current limits vc's downward slew to about 0.5 V/us.
 
@@ -464,7 +465,8 @@ Second range too slow in the window
 -----------------------------------
 
 At a quarter of the transimpedance the window's loop crossed near 0.5 MHz, and the second range
-settled in 693 to 1171 ns, over the 1 us row at slow_hot. Less degeneration sped the second range up
+settled in 693 to 1171 ns, over the 1 us row at slow_hot (acquire bench over the four corners, a
+development version of the window, not kept). Less degeneration sped the second range up
 but made the main range ring.
 
 Fix: rng adds three more output units to the fast stage's mirrors, so its transconductance is four
@@ -519,10 +521,11 @@ dc bench at slow_cold, amb high, second range: 33 s for both).
 Stop after a long step inside the window
 ----------------------------------------
 
-In the second range at tt and slow_cold, the acquire bench stopped inside the window with "timestep
+In the second range at tt and slow_cold, the acquire bench (``signoff sim``, three cells
+extracted) stopped inside the window with "timestep
 too small" at the node ibias. The loop had settled, the step had grown to 0.5 us, and from the next
 point no step converged. With the step limited to 0.1 us the same run went through, and so did it
-with the trapezoidal method; the acquire_ns figures agreed within 2 ns.
+with the trapezoidal method (the tt run's deck rerun by hand); the acquire_ns figures agreed within 2 ns.
 
 Fix: a bench source with a corner every 0.1 us from 1 to 4 us, so that ngspice puts a breakpoint
 there and the step stays short through the window; the rest of the run keeps its 5 us limit. The

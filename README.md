@@ -152,7 +152,7 @@ other corners). After amb rises, the servo needs milliseconds to acquire the amb
 enable with amb high the outputs have not settled by the end of the wakeup bench's 3 us: the five
 rows of acquisition and wake-up with amb high are not met and stand on signoff/pending. An
 acquisition window drawn up as a candidate block, spice/ambient_window.spice, met them at the four
-corners (302 to 489 ns, `signoff sim` with the block in the top), but ngspice's operating points with
+corners (302 to 489 ns, `signoff sim` with the block in the top, three cells extracted), but ngspice's operating points with
 amb high then failed at tt and the ambient bench stopped at slow_cold, so it is not in the top
 (doc/failures.rst).
 
