@@ -20,7 +20,7 @@ Ren en_src en 1k
 * RANGE AND AMBIENT SERVO
 Vrng rng_src 0 {rng*vdd}
 Rrng rng_src rng 1k
-Vamb amb_src 0 {amb*vdd}
+Vamb amb_src 0 pwl(0 0 1u 0 1.001u {amb*vdd})
 Ramb amb_src amb 1k
 
 * TRIM CODE 0
@@ -36,9 +36,12 @@ Xdut inp inn outp outn ibias en rng amb t0 t1 t2 t3 t4 t5 vdd 0 mahlok
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
-* PHOTODIODE, DARK; AMBIENT FROM IOVER TO IAMB AT 10 US
+* PHOTODIODE, DARK; AMBIENT FROM IOVER TO IAMB AT 10 MS
+* amb rises at 1 us with the ambient beyond the servo's maximum, and the integrator has 10 ms to run
+* into its limit: an operating point with amb high and the servo at its limit was not found by
+* Newton, and ngspice's transient fallback stopped.
 Ipd inn inp dc 0
-Iamb inn inp pwl(0 {iover} 10u {iover} 10.01u {iamb})
+Iamb inn inp pwl(0 {iover} 10m {iover} 10.00001m {iamb})
 Cpd inp inn 1p
 Rpd inp inn 10meg
 
@@ -51,14 +54,14 @@ save outp outn
 
 * The slow integrator alone brings the servo back from its limit, so the run lasts milliseconds.
 op
-tran 1n 8m 0 5u
+tran 1n 18m 0 5u
 wrdata overrange.txt v(outp) v(outn)
 let last = length(time)-1
 let final_p = v(outp)[last]
 let final_n = v(outn)[last]
 let off = (abs(v(outp)-final_p) gt 10m) + (abs(v(outn)-final_n) gt 10m)
-let late = (off gt 0)*(time gt 10.01u)
-let recover = (vecmax(time*late)-10.01u)*1e6
+let late = (off gt 0)*(time gt 10.00001m)
+let recover = (vecmax(time*late)-10.00001m)*1e6
 echo "recover_us = $&recover"
 .endc
 .end

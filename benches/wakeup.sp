@@ -49,11 +49,35 @@ Rpd inp inn 10meg
 
 * SETTLING BAND: 5 MV IN THE DARK, 10 MV WITH THE SERVO ON
 Vtol tol 0 {5m+5m*amb}
+Vambon ambon 0 {amb}
+
+* RUN LENGTH AND STEP LIMIT
+* With the servo on, the run lasts 100 us, past the restart of the integrator's tail tens of
+* microseconds after the edge; a 1 ns step limit over that length would take minutes.
+Vtstop tstop 0 {3.02u+amb*97u}
+Vtmax tmax 0 {1n+amb*9n}
 
 * PRESET: THE POWERED-DOWN FRONT END HOLDS THESE AS CHARGE UNTIL EN RISES
-.ic v(outp)={vpre*vdd} v(outn)={vpre*vdd} v(inp)={vpre*vdd} v(inn)={vpre*vdd}
+* Bench switches hold the four nodes at the preset through the power-down operating point and open
+* 1 ps into the run. They stay open for the enabled reference: an .ic there seeds Newton with inputs
+* and outputs at one voltage, the servo's integrator runs to a rail from it, and with amb high Newton
+* found no operating point.
+Vpre pre 0 {vpre*vdd}
+Vhold hold 0 pwl(0 {1-enop} 1p 0)
+Shp outp pre hold 0 preset_switch
+Shn outn pre hold 0 preset_switch
+Ship inp pre hold 0 preset_switch
+Shin inn pre hold 0 preset_switch
+.model preset_switch sw(vt=0.5 vh=0 ron=1 roff=1e15)
 
 .control
+* OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
+* Only with amb high: a dark run's fallback settles within ngspice's own 10 us.
+let servo = @vambon[dc]
+if servo gt 0.5
+  optran 1 1 1 1u 30m 0
+end
+
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn en xdut.vcmref xdut.pb
@@ -67,6 +91,8 @@ let ref_n = v(outn)
 let ref_vcmref = v(xdut.vcmref)
 let ref_pb = v(xdut.pb)
 let ref_tol = v(tol)
+let run_stop = v(tstop)
+let run_max = v(tmax)
 let ref_cm_error = abs((ref_p+ref_n)/2-ref_vcmref)*1000
 echo "ref_cm_error_mv = $&ref_cm_error"
 let supply = v(vdd)
@@ -76,16 +102,17 @@ set ref_n = $&ref_n
 set ref_vcmref = $&ref_vcmref
 set ref_pb = $&ref_pb
 set tol = $&ref_tol
+set run_stop = $&run_stop
+set run_max = $&run_max
 
 * PRESET HIGH, THEN LOW
 alterparam enop=0
 foreach preset 1 0
   alterparam vpre=$preset
   reset
-  tran 0.5n 3.02u 0 1n
+  tran 0.5n $run_stop 0 $run_max
   wrdata wakeup_{$preset}.txt v(outp) v(outn) v(en)
   let edge = 20n
-  let window = 3u
   let at_edge = time ge edge
   let idx = 0
   while at_edge[idx] eq 0

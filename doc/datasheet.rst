@@ -92,8 +92,8 @@ deck of the top, schematic, outside the tree), a PMOS mirror load and a PMOS sec
 Miller capacitor around the second stage. An NMOS pair is used because at fast_hot every practical
 lv NMOS carries more off current than the pair's 1.5 nA (a device sweep outside the tree,
 doc/failures.rst), so an NMOS mirror on the integrating node
-stops integrating there, while a PMOS of the same size leaks tens of pA. No switch sits on the pair's
-output node y or on vc. The Miller stage keeps y still at every ambient level, so the pair's drains
+stops integrating there, while a PMOS of the same size leaks tens of pA. Only narrow PMOS pulls of
+the off state touch the pair's output node y and vc. The Miller stage keeps y still at every ambient level, so the pair's drains
 see the same voltages throughout and the residual does not grow with the ambient current.
 
 vc drives two matched PMOS transconductors, each with 2.7 kOhm of rppd degeneration, from a shared
@@ -103,17 +103,20 @@ mirror take their gate from the mirror's own gate node, so the diode and the sin
 drain voltage whether they are saturated or not. Gx is about 150 uS (the slope of vc against the
 ambient current in a development sweep of the top, schematic, outside the tree). A replica
 transconductor at a sixteenth of the size, fed from pb, sets the lowest vc through a follower
-clamp, which puts the servo's maximum at 57 uA at slow_cold and beyond 60 uA at the other corners
+clamp, which puts the servo's maximum at 56 uA at slow_cold and beyond 60 uA at the other corners
 (max_ua of the ambient bench, ``make signoff``).
 
-With amb or en low, the header is off and the mirror's gate node is pulled to vss, which turns the
-sink's cascode off. The inner node of each switch is pulled to VDD (on the sink's side only while en
-is high, so that no path draws current in power-down), which leaves each switch's gate at least
-0.36 V below the summing node. The integrator's diode-side input device is opened, so the tail
-current drives vc to VDD while en is high, and the servo starts from zero current when amb rises.
-In power-down the tail is off too and vc floats. In
-power-down the servo's off devices add about 0.42 uA at fast_hot (supply_sleep gives 1.21 uA,
-against 0.79 uA before the servo was added).
+With amb or en low, every inner node of the servo is held at a rail. The header is off and held at
+vss, vc is pulled to VDD so that the transconductors are off and the servo starts from zero
+current when amb rises, and y is parked on vc, so that the second stage rests as a diode. The
+integrator's diode node, the replica's and the clamp's gates, pr, the mirror's gate node and the
+sink cascode's inner node are held as well. The transconductors and the replica have their wells
+on vdd, so that no drain held at VDD faces a well held low. The inner node of each switch is pulled
+to VDD while en is high, which leaves each switch's gate at least 0.36 V below the summing node; in
+power-down those nodes rest in the off stacks, because at VDD they would leak into the inputs. No
+node is left to leakage, so the simulations need no shunt resistance from every node to ground. In
+power-down the servo's off devices add about 0.43 uA at fast_hot (supply_sleep gives
+1.22 uA, against 0.79 uA before the servo was added).
 
 The table gives the servo's rows, each run with 40 uA of ambient current and amb high except the
 leakage row. Every figure comes from ``make signoff``, with the servo as a schematic beside the
@@ -136,20 +139,20 @@ three extracted cells.
      - Run
    * - ambient_residual
      - rng low
-     - -2.088
-     - -1.404
-     - -3.496
-     - -3.5
+     - -2.083
+     - -1.432
+     - -3.061
+     - 1.645
      - mV
      - at least -10, at most 10
      - servo schematic, three cells extracted
      - dc bench, signoff run signoff/mahlok.toml
    * - ambient_residual_low
      - rng high
-     - -2.083
-     - -1.358
-     - -3.471
-     - -3.481
+     - -2.079
+     - -1.427
+     - -3.04
+     - 1.636
      - mV
      - at least -10, at most 10
      - servo schematic, three cells extracted
@@ -159,37 +162,37 @@ three extracted cells.
      - –
      - –
      - –
-     - -6.372 to -0.9809 (40 runs)
+     - -0.8872 to 4.523 (40 runs)
      - mV
      - at least -10, at most 10
      - servo schematic, three cells extracted
      - dc bench, signoff run signoff/mahlok.toml
    * - ambient_corner
      - rng low
-     - 1010
-     - 730.6
-     - 513.7
-     - 1328
+     - 927.9
+     - 672.8
+     - 471.8
+     - 1242
      - Hz
      - at least 100, at most 2000
      - servo schematic, three cells extracted
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_corner_low
      - rng high
-     - 255.5
-     - 184.6
-     - 129.3
-     - 337.4
+     - 234.7
+     - 170
+     - 118.9
+     - 312.5
      - Hz
      - at least 100, at most 2000
      - servo schematic, three cells extracted
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_pulse
      - rng low
-     - 9.915
+     - 9.917
      - 10.81
      - 11.1
-     - 9.085
+     - 9.087
      - kOhm
      - at least 7.5, at most 12.5
      - servo schematic, three cells extracted
@@ -207,7 +210,7 @@ three extracted cells.
    * - ambient_bandwidth
      - rng low
      - 21.81
-     - 18.43
+     - 18.44
      - 17.02
      - 25.46
      - MHz
@@ -216,9 +219,9 @@ three extracted cells.
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_bandwidth_low
      - rng high
-     - 51.64
-     - 44.89
-     - 38.86
+     - 51.62
+     - 44.87
+     - 38.85
      - 58.1
      - MHz
      - at least 10
@@ -226,20 +229,20 @@ three extracted cells.
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_phase_margin_dm
      - rng low
-     - 72.81
-     - 78.39
-     - 71.45
-     - 65.9
+     - 72.79
+     - 78.36
+     - 71.42
+     - 65.88
      - deg
      - at least 50
      - servo schematic, three cells extracted
      - stb bench, signoff run signoff/mahlok.toml
    * - ambient_phase_margin_dm_low
      - rng high
-     - 66.61
-     - 71.76
-     - 67.21
-     - 60.71
+     - 66.6
+     - 71.74
+     - 67.19
+     - 60.69
      - deg
      - at least 50
      - servo schematic, three cells extracted
@@ -256,10 +259,10 @@ three extracted cells.
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - ambient_match
      - rng low
-     - 1.222
-     - 1.362
-     - 3.013
-     - 3.888
+     - 1.207
+     - 1.297
+     - 2.968
+     - 4.019
      - %
      - at most 5
      - servo schematic, three cells extracted
@@ -269,14 +272,14 @@ three extracted cells.
      - –
      - –
      - –
-     - 0.0452
+     - 0.04482
      - nA
      - at most 20
      - servo schematic, three cells extracted
      - ambient bench, signoff run signoff/mahlok.toml
    * - ambient_noise
      - rng low
-     - 15.82 at 27 C, 17.65 at 125 C
+     - 14.37 at 27 C, 15.95 at 125 C
      - –
      - –
      - –
@@ -286,17 +289,17 @@ three extracted cells.
      - noise bench, signoff run signoff/mahlok.toml
    * - ambient_range
      - rng low
-     - 2.048
-     - 1.905
-     - 2.339
-     - 11.97
+     - 2.033
+     - 1.878
+     - 2.3
+     - 8.499
      - ns
      - at most 1000
      - servo schematic, three cells extracted
      - range bench, signoff run signoff/mahlok.toml
    * - ambient_supply
      - rng low
-     - 0.9133
+     - 0.9128
      - –
      - –
      - –
@@ -306,20 +309,20 @@ three extracted cells.
      - supply bench, signoff run signoff/mahlok.toml
    * - ambient_acquire
      - rng low
-     - 5.087e+06
-     - 8.522e+06
-     - 6.892e+06
-     - 2.179e+06
+     - 1.074e+06
+     - 1.917e+06
+     - 1.897e+06
+     - 6.163e+05
      - ns
      - at most 1000
      - servo schematic, three cells extracted
      - acquire bench, signoff run signoff/mahlok.toml
    * - ambient_acquire_low
      - rng high
-     - 5.528e+06
-     - 9.599e+06
-     - 7.575e+06
-     - 2.812e+06
+     - 1.318e+06
+     - 2.093e+06
+     - 2.613e+06
+     - 8.296e+05
      - ns
      - at most 1000
      - servo schematic, three cells extracted
@@ -327,7 +330,7 @@ three extracted cells.
    * - ambient_acquire_mismatch
      - rng low
      - –
-     - 7.017e+06 to 1.068e+07 (40 runs)
+     - 1.602e+06 to 2.368e+06 (40 runs)
      - –
      - –
      - ns
@@ -336,20 +339,20 @@ three extracted cells.
      - acquire bench, signoff run signoff/mahlok.toml
    * - ambient_wakeup
      - rng low
-     - 3000
-     - 3000
-     - 3000
-     - 3000
+     - 1e+05
+     - 1e+05
+     - 1e+05
+     - 1e+05
      - ns
      - at most 1000
      - servo schematic, three cells extracted
      - wakeup bench, signoff run signoff/mahlok.toml
    * - ambient_wakeup_low
      - rng high
-     - 3000
-     - 3000
-     - 3000
-     - 3000
+     - 1e+05
+     - 1e+05
+     - 1e+05
+     - 1e+05
      - ns
      - at most 1000
      - servo schematic, three cells extracted
@@ -357,41 +360,47 @@ three extracted cells.
 
 .. END AMBIENT
 
-Sink and source stay within 3.9% of each other from 10 uA of ambient current up to the servo's
+Sink and source stay within 4.0% of each other from 10 uA of ambient current up to the servo's
 maximum (ambient_match). Below 10 uA the sink's off current at fast_hot leaves up to 0.54 uA between
 them (match_floor_ua of the ambient bench, which no row holds), which moves the input common mode by
 about 1.4 mV. A range change with amb high leaves the servo's current as it is, so the outputs stay
-near zero and settle within 12 ns (ambient_range). Ambient current beyond the servo's maximum shows
+near zero and settle within 8.5 ns (ambient_range). Ambient current beyond the servo's maximum shows
 at the outputs as it does with amb low.
 
-The sink and source add their noise at the inputs, 15.8 nA rms at 27 C and 17.6 nA at 125 C with
+The sink and source add their noise at the inputs, 14.4 nA rms at 27 C and 16.0 nA at 125 C with
 40 uA at tt, against 6.4 and 7.3 nA with amb low (ambient_noise). The bench's ambient source is
 noiseless, so the ambient's own shot noise (11.3 nA rms at 40 uA) is not counted. vc reaches the
 inputs through Gx, which is why the second stage runs at 9 uA and vc has 5 pF to VDD. In the second
-range the same bench gives 21.9 and 25.3 nA (``signoff sim signoff/mahlok.toml noise --corner tt
---at amb=1 --at iamb=4e-5 --at rng=1 --at temp=27,125``), within the second range's own 40 nA but
-held by no row with the servo on.
+range the same bench gave 21.9 and 25.3 nA before the servo's power-down repairs (``signoff sim
+signoff/mahlok.toml noise --corner tt --at amb=1 --at iamb=4e-5 --at rng=1 --at temp=27,125``, not
+run again since), within the second range's own 40 nA but held by no row with the servo on.
 
 Acquisition is slow: the integrator's 1.5 nA tail slews vc at about 0.2 V per ms. After amb rises
-with 40 uA present, both outputs come within 10 mV of their final value 2.18 to 8.52 ms later over
-the four corners, and 2.81 to 9.60 ms later in the second range (acquire_ns of the acquire bench,
-``make signoff``, three cells extracted, servo schematic). vc first slews down from VDD for about
-3.3 ms at tt before the transconductors conduct, and the loop then settles with its own time
-constant; until then the outputs carry the ambient as they do with amb low. The rows that hold the
-acquisition and the wake-up with amb high to 1 us (ambient_acquire, ambient_acquire_low,
-ambient_acquire_mismatch, ambient_wakeup and ambient_wakeup_low) are not met and stand on
-signoff/pending. The plot shows both outputs at tt after amb rises (``python3 doc/plots.py``, acquire
-bench at tt, three cells extracted, servo schematic).
+with 40 uA present, both outputs come within 10 mV of their final value 0.62 to 1.92 ms later over the
+four corners, and 0.83 to 2.61 ms later in the second range (acquire_ns of the acquire bench,
+``make signoff``, three cells extracted, servo schematic). vc starts from VDD with y parked on it,
+so the second stage rests near its own bias and vc reaches the transconductors' threshold sooner
+than from the servo's earlier off state (2.18 to 8.52 ms). Until the servo has acquired, the outputs
+carry the ambient as they do with amb low. The rows that hold the acquisition and the wake-up with
+amb high to 1 us (ambient_acquire, ambient_acquire_low, ambient_acquire_mismatch, ambient_wakeup and
+ambient_wakeup_low) are not met and stand on signoff/pending. The plot shows both outputs at tt
+after amb rises (``python3 doc/plots.py``, acquire bench at tt, three cells extracted, servo
+schematic).
 
 .. image:: plot_acquire.png
    :width: 100%
 
-An acquisition window of about 1 us after amb or en rises, in which a fast stage acquires the
-ambient current, is drawn up as a candidate block, spice/ambient_window.spice. In the top it met
-those rows at the four corners (302 to 378 ns after amb rises, 171 to 268 ns in the second range,
-and 299 to 489 ns after an enable; ``signoff sim`` of the acquire and wakeup benches with that block
-in the top, three cells extracted), but ngspice's operating points with amb high then failed at tt
-and the ambient bench stopped at slow_cold, so it is not in the top (doc/failures.rst).
+An acquisition window of about 1 us after amb or en rises is drawn up as a candidate block,
+spice/ambient_window.spice. A fast PMOS pair at 10 uA a side drives the integrator's node y, and a
+branch at the densities of the second stage's devices conducts whenever act is high and joins vc
+only while the window is open, so the second stage's current and y's voltage are the same on both
+sides of the window's closing edge. In the top it met the rows of acquisition and wake-up with amb
+high at the four corners: 231 to 360 ns after amb rises, 163 to 245 ns in the second range, with at
+most 2.1 mV of step at the window's closing edge (acquire_ns and handover_mv of the acquire bench,
+``signoff sim`` at the four corners; 260 and 191 ns at tt with the block as kept), and 262 to
+490 ns after an enable from either rail in 100 us runs (wakeup bench, ``signoff sim``). ngspice's
+Newton then missed about one operating point in five with amb high, and its transient fallback
+stopped at slow_cold, so the window is not in the top (doc/failures.rst).
 
 Every change of en, amb and rng with 40 uA of ambient current present, with the servo as built (three
 cells extracted, servo schematic, in every run):
@@ -403,25 +412,26 @@ cells extracted, servo schematic, in every run):
      - Settles within
      - Figure and run
    * - en rises with amb high
-     - more than 3 us at every corner
-     - settle_ns of the wakeup bench, 3000 ns at every corner in both ranges, the end of its run
-       (rows ambient_wakeup and ambient_wakeup_low, ``make signoff``); the servo restarts from the
-       state that vc kept in power-down, where it floats
+     - more than 100 us at every corner
+     - settle_ns of the wakeup bench, not settled to 10 mV of the enabled operating point at the end
+       of its 100 us run at any corner in either range (rows ambient_wakeup and ambient_wakeup_low,
+       ``make signoff``); the servo restarts from vc at VDD
    * - amb rises
-     - 2.18 to 8.52 ms, 2.81 to 9.60 ms with rng high
+     - 0.62 to 1.92 ms, 0.83 to 2.61 ms with rng high
      - acquire_ns of the acquire bench (rows ambient_acquire and ambient_acquire_low, ``make signoff``)
    * - amb falls
-     - 23 to 52 ns, 9 to 13 ns with rng high
+     - 28 to 54 ns, 13 to 17 ns with rng high
      - release_ns of the same acquire runs: both outputs within 10 mV of their value 20 us later,
        printed by no row
    * - rng changes with amb high
-     - 2 to 12 ns
+     - 1.9 to 8.5 ns
      - ambient_range, the range bench, ``make signoff``
-   * - ambient current above the servo's maximum (80 uA) falls back to 40 uA
-     - 0.63 to 4.57 ms
-     - recover_us of the overrange bench, ``make ambient-overrange``, outside CI (627, 2608, 4569 and
-       3290 us at fast_hot, tt, slow_cold and slow_hot); act stays high, so the slow integrator
-       alone brings the servo back from its limit
+   * - ambient current above the servo's maximum (80 uA for 10 ms) falls back to 40 uA
+     - 0.65 to 4.61 ms
+     - recover_us of the overrange bench, ``make ambient-overrange``, outside CI (654, 2665, 4609 and
+       3347 us at fast_hot, tt, slow_cold and slow_hot); amb rises 1 us into the run with 80 uA
+       present, and the ambient falls to 40 uA 10 ms later, while act stays high, so the slow
+       integrator alone brings the servo back from its limit
 
 Pins
 ----
@@ -576,12 +586,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - pulse bench, signoff run signoff/mahlok.toml
    * - -3 dB bandwidth
      - 0.5 pF on each output; tt, slow_cold, slow_hot, fast_hot
-     - 17.28
+     - 17.27
      - 22.03
      - 25.77
-     - 39.53
-     - 52.12
-     - 58.63
+     - 39.51
+     - 52.1
+     - 58.64
      - MHz
      - at least 10
      - at least 10
@@ -589,12 +599,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - ac bench, signoff run signoff/mahlok.toml
    * - Phase margin, differential loop
      - Tian's method, antiphase probes; tt, slow_cold, slow_hot, fast_hot
-     - 65.79
-     - 72.7
-     - 78.31
-     - 60.68
-     - 66.56
-     - 71.76
+     - 65.77
+     - 72.75
+     - 78.4
+     - 60.66
+     - 66.62
+     - 71.87
      - deg
      - at least 50
      - at least 50
@@ -603,11 +613,11 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
    * - Phase margin, common-mode loop
      - Tian's method, probe at cmo/cmg; tt, slow_cold, slow_hot, fast_hot
      - 60.66
-     - 65.07
-     - 67.19
+     - 65.11
+     - 67.26
      - 60.18
-     - 64.59
-     - 66.55
+     - 64.63
+     - 66.61
      - deg
      - at least 45
      - at least 45
@@ -667,9 +677,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - vcmref shift in the bare sweep
      - core's vb2 pin at VDD; tt, slow_cold, slow_hot, fast_hot
-     - 3.052e-11
-     - 9.331e-09
-     - 2.843e-08
+     - 8.309e-10
+     - 8.309e-10
+     - 3.026e-08
      - –
      - –
      - –
@@ -680,12 +690,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - Wake-up to 5 mV
      - outputs preset to either rail; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold; tt, slow_cold, slow_hot, fast_hot (rng high)
-     - 108.9
-     - 171.6
-     - 225.5
-     - 141.3
+     - 142.8
+     - 172.1
+     - 224
+     - 141.4
      - 170.4
-     - 214.3
+     - 213.3
      - ns
      - at most 1000; at most 150 (stretch); at most 300 (stretch)
      - at most 1000
@@ -693,7 +703,7 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Output common mode against vcmref
      - enabled, dark; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold, 40 mismatch runs at fast_hot
-     - 0.04728
+     - 0.04742
      - 4.909
      - 12.79
      - –
@@ -706,9 +716,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Preset distance from its rail
      - at the enable edge; tt, slow_cold, slow_hot, fast_hot
-     - 6.579e-05
-     - 0.18
-     - 27.08
+     - 6.719e-05
+     - 0.19
+     - 28.66
      - –
      - –
      - –
@@ -719,9 +729,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Range change to 5 mV
      - 10 uA DC, rng low to high and back; tt, slow_cold, slow_hot, fast_hot
-     - 18.23
-     - 19.68
-     - 25.17
+     - 18.25
+     - 19.66
+     - 25.1
      - –
      - –
      - –
@@ -732,8 +742,8 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - range bench, signoff run signoff/mahlok.toml
    * - Input-referred noise, rms
      - 1 kHz to 10 MHz, full-scale trim, .noise estimate; tt at 27 and 125 C
-     - 6.385
-     - 6.385
+     - 6.384
+     - 6.384
      - 7.316
      - 16.29
      - 16.29
@@ -810,9 +820,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - supply bench, signoff run signoff/mahlok.toml
    * - Power-down supply current
      - en low; fast_hot
-     - 1.214
-     - 1.214
-     - 1.214
+     - 1.221
+     - 1.221
+     - 1.221
      - –
      - –
      - –
@@ -862,12 +872,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - operating bench, signoff run signoff/mahlok.toml
    * - Model bandwidth error
      - Python model against the transistors; tt, slow_cold, slow_hot, fast_hot
-     - 0.641
-     - 0.711
-     - 0.898
-     - 0.353
-     - 0.857
-     - 1.101
+     - 0.694
+     - 0.742
+     - 0.951
+     - 0.29
+     - 0.815
+     - 1.115
      - %
      - at most 10
      - at most 10
@@ -917,16 +927,16 @@ The model bench prints the Python model's figures beside the whole front end's a
      - rng low
      - MHz
      - 22.19 (22.03)
-     - 18.72 (18.61)
-     - 17.44 (17.28)
+     - 18.72 (18.6)
+     - 17.44 (17.27)
      - 25.98 (25.77)
    * - -3 dB bandwidth
      - rng high
      - MHz
-     - 51.68 (52.12)
-     - 45.17 (45.33)
-     - 39.39 (39.53)
-     - 57.99 (58.63)
+     - 51.67 (52.1)
+     - 45.17 (45.3)
+     - 39.39 (39.51)
+     - 57.99 (58.64)
    * - Input-referred noise, rms
      - rng low
      - nA
@@ -988,10 +998,10 @@ Each drawn cell also has a configuration of its own, which runs DRC, LVS and ext
    * - mahlok_bias
      - 2,251 um2
      - wakeup_drawn
-     - 165.8
-     - 98.04
-     - 175.2
-     - 138.8
+     - 166.6
+     - 204.1
+     - 176.2
+     - 139.2
      - ns
      - at most 1000
      - wakeup bench, signoff run signoff/bias.toml
@@ -999,9 +1009,9 @@ Each drawn cell also has a configuration of its own, which runs DRC, LVS and ext
      - 26,327 um2
      - bandwidth_drawn
      - 22.03
-     - 18.6
-     - 17.29
-     - 25.79
+     - 18.59
+     - 17.28
+     - 25.8
      - MHz
      - at least 10
      - ac bench, signoff run signoff/core.toml
@@ -1208,16 +1218,18 @@ What is not covered
 - The ambient-light servo is a schematic, and its wiring to the three cells is an estimate in the
   top (3 fF on each summing node, 5 fF on each output, 10 fF each on pb, amb and en). Its Ci and Cf
   are ideal MIM models without the parasitic of a drawn plate.
-- The spice options put 1 TOhm from every node to ground (rshunt), which stands for the junction
-  leakage of the servo's inner nodes that float in power-down, and the decks that run the servo
-  lengthen ngspice's fallback transient operating point to 30 ms, so that the servo settles in it
-  (doc/failures.rst).
+- The decks that run the servo with amb high lengthen ngspice's fallback transient operating point
+  to 30 ms, so that the servo settles in it where Newton misses. In ``make signoff`` the ambient
+  bench reaches three of its operating points at slow_cold and fast_hot by that fallback, and 3 of
+  the 40 dark wake-up samples at slow_cold reach their enabled reference by ngspice's own 10 us
+  fallback (doc/failures.rst).
 - Nothing measures the current into the integrator's node y on its own. The plan's budget there is
   100 pA at fast_hot, gate tunnelling included. Its effect is in the residual rows, which hold the
   pair's offset and that current together, over 40 mismatch runs at fast_hot.
 - Wake-up and acquisition with amb high take milliseconds; their rows stand on signoff/pending
   until an acquisition window is in the top. The release after amb falls and the recovery from
-  ambient current beyond the servo's maximum are printed by no row. The servo's noise in the second
+  ambient current beyond the servo's maximum are printed by no row. The wake-up runs with amb high
+  last 100 us, past the restart of the integrator's tail after an enable. The servo's noise in the second
   range and the sink against the source over mismatch are printed by no row either.
 - The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from
   above through openings in the Metal3 obstruction. No pin reaches the cell's edge.
@@ -1228,7 +1240,7 @@ What is not covered
 - The range crossings of doc/crossings.rst (``make crossings``, both ranges, three cells extracted,
   servo schematic) leave out the rows that are judged over mismatch, at one corner only, or by the
   trim and model benches. Every row that ran there was met, except the stretch row wakeup_150 and
-  ambient_corner at fast MOS with slow passives, -40 C and 1.32 V: 2002 Hz against 2000 Hz. The
-  integrator's gm is highest cold, and slow resistors raise the transimpedance in the loop. A tail
-  current about 10% lower would bring it near 1.8 kHz and leave the second range's lowest corner
-  near 117 Hz; that change has not been made or run.
+  the five rows of acquisition and wake-up with amb high that stand on signoff/pending. The servo's
+  corner is highest at fast MOS with slow passives, -40 C and 1.32 V, 1860 Hz against 2000 Hz: the
+  integrator's gm is highest cold, and slow resistors raise the transimpedance in the loop. It was
+  2002 Hz there before the transconductors' wells moved to vdd, which lowered Gx.

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed five times: before any circuit existed, again before the core was drawn,
+The plan was reviewed six times: before any circuit existed, again before the core was drawn,
 once more on the first-cut circuit and its benches, then on the plan of the second range and of
-the rest drawn, and last on the plan of the ambient-light servo. Each table gives the failing case as it was found, its severity, the fix in the
+the rest drawn, on the plan of the ambient-light servo, and last on the servo as built with its
+acquisition window and on the plan for drawing it. Each table gives the failing case as it was found, its severity, the fix in the
 tree and the bench, row or test that covers it. Rows named here are those of the configurations in
 ``signoff/`` with their included limits. The
 plan-review figures were hand estimates. The runs named in the last column give the measured ones,
@@ -332,7 +333,7 @@ single devices and legs and built no servo. All four were fixed in the servo as 
 departs from the plan where the plan failed on the kit (doc/failures.rst). Finding 21 came from the
 servo as built, and is not fixed: its window is drawn up as a candidate block that is not in the
 top. Figures are from ``make signoff`` with the servo as a schematic beside the three extracted
-cells.
+cells, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +359,9 @@ cells.
      - Off NMOS devices on vc leak 0.36 to 14.7 nA at fast_hot, 3.6 to 12.4 mV of residual at the
        integrator's gm, on top of the pair's offset.
      - Misses the plan's 10 mV
-     - No switch sits on the integrating node y or on vc, and the off state steers the tail
-       current instead. The integrator is an NMOS pair with a PMOS mirror, because an lv NMOS
+     - Only the off state's narrow PMOS pulls touch y and vc while amb is high (XMpk parks y on vc
+       and XMvu holds vc at VDD while act is low), and XMnu puts an equal drain on the mirror's
+       other node nd. The integrator is an NMOS pair with a PMOS mirror, because an lv NMOS
        mirror on the integrating node leaks more than the pair's current at fast_hot. The pair
        and mirror have 32 and 16 um2 a device.
      - Own rows ambient_residual and ambient_residual_low (-3.5 to -1.4 mV over the corners in both
@@ -386,18 +388,98 @@ cells.
        every rise of amb the outputs stay overloaded for milliseconds. Holding vc through sleep
        fails: 1 nA droops it by 0.1 V per ms at fast_hot.
      - Misses the 1 us wake-up with amb high
-     - Not fixed in the top. The candidate spice/ambient_window.spice opens a window of 0.85 to
-       1.11 us (window_us of the acquire bench, ``signoff sim`` with the block in the top, three
-       cells extracted) whenever amb and en are both high after either was low, in which a degenerated PMOS
-       pair at 10 uA a side drives the integrator's node y and the second stage runs at about
-       40 uA. In the top it met the rows below at the four corners, but ngspice's operating points
-       with amb high then failed at tt and the ambient bench stopped at slow_cold
-       (doc/failures.rst).
-     - Own rows ambient_acquire (2.18 to 8.52 ms), ambient_acquire_low (2.81 to 9.60 ms),
-       ambient_acquire_mismatch, ambient_wakeup and ambient_wakeup_low (not settled within the
-       wakeup bench's 3 us), every limit 1000 ns, all on signoff/pending. With the candidate:
-       302 to 378 ns, 171 to 268 ns, and 299 to 489 ns after an enable (``signoff sim`` with
-       the block in the top, three cells extracted).
+     - Not fixed in the top. The candidate spice/ambient_window.spice opens a window of about 1 us
+       whenever amb and en are both high after either was low, in which a degenerated PMOS pair at
+       10 uA a side drives the integrator's node y and a branch joins the second stage (findings 28
+       and 30). In the top it met the rows below at the four corners, but ngspice's Newton then
+       missed about one operating point in five with amb high (doc/failures.rst).
+     - Own rows ambient_acquire (0.62 to 1.92 ms), ambient_acquire_low (0.83 to 2.61 ms),
+       ambient_acquire_mismatch (1.60 to 2.37 ms), ambient_wakeup and ambient_wakeup_low (not settled
+       within the wakeup bench's 100 us), every limit 1000 ns, all on signoff/pending. With the
+       candidate: 231 to 360 ns, 163 to 245 ns, and 262 to 490 ns after an enable (``signoff sim``
+       with the block in the top, three cells extracted).
+
+The servo's acquisition window
+------------------------------
+
+Findings 28 and 29 came from a review of the servo as built and of the first attempts at its
+acquisition window, findings 30 to 34 from a review of the plan for the window, the power-down
+state and the drawn servo, and finding 35 from a held-out mismatch run. The power-down repairs are
+in the servo as built. The window with the repairs of findings 28 and 30 met its rows in the top
+but stays a candidate block, spice/ambient_window.spice, because ngspice's Newton then missed
+operating points with amb high (doc/failures.rst). Findings 33 and 35 concern the drawn servo and
+its matching, and are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The candidate window ran the second stage at about 40 uA whenever amb and en were high, so
+       every operating point with amb high was of another circuit, and stepping it back to 9 uA at
+       the window's close would move y by about 55 mV.
+     - Breaks the plan's "outside the window nothing changes"
+     - In the candidate: the second stage keeps 9 uA, and a branch at the densities of XMdp and XMl
+       (210/1 and 14/1 um) conducts whenever act is high and joins vc only while the window is
+       open. Not in the top.
+     - Acquire bench with the candidate in the top (``signoff sim`` at the four corners): 231 to
+       360 ns, 163 to 245 ns with rng high, handover_mv at most 2.1 mV. The rows stay on
+       signoff/pending.
+   * - 29
+     - With en low, vc, y, nd, the header and the switches' inner nodes had no driver; 1 TOhm from
+       every node to ground (rshunt) stood in for their leakage, and 25 of 40 dark wake-up samples
+       at slow_cold fell back to ngspice's transient operating point.
+     - Undefined state at every wake-up
+     - vc pulled to VDD, y parked on vc, nd pulled to VDD, the header, pr, the replica's and the
+       clamp's gates and the sink cascode's inner node held low while act is low; the integrator's
+       series switch left; rshunt left the spice options.
+     - Every configuration without rshunt. Wake-up rows in the dark at every corner and over 40
+       samples at slow_cold (3 of 40 by ngspice's own 10 us fallback), ``make signoff``.
+   * - 30
+     - A source switch in the branch drops 15 to 30 mV at slow_cold, so y moves at the handover;
+       the clamp sized for 9 uA lets vc pass the replica limit while the window is open.
+     - Fails ambient_acquire
+     - In the candidate: the branch's devices sit on their rails and only their shared output is
+       switched to vc; a steered dump node was tried first and coupled 19 mV into y at the closing
+       edge. The clamp gains a device for the branch's share, gated with the window.
+     - Same runs as finding 28.
+   * - 31
+     - The transconductors' wells on their own sources forward-bias the drain held at VDD once the
+       header is held low, and one shared well would join two sources.
+     - Forces a redesign
+     - XMg1, XMg2 and the replica XMr have their bodies on vdd.
+     - supply_sleep 1.22 uA at fast_hot; ambient_match, ambient_corner and max_ua at the four
+       corners (``make signoff``). LVS waits for the drawn servo.
+   * - 32
+     - dsk held at VDD in power-down leaks microamperes into inp through the off sink.
+     - Fails wakeup_preset
+     - dsk and the source switch's inner node dsr are pulled up only while en is high, and rest in
+       their off stacks in power-down.
+     - wakeup_preset (28.7 mV at fast_hot), supply_sleep (``make signoff``).
+   * - 33
+     - One finger of XMg2 gated from the other side changes no connection, so the suggested layout
+       fault passes LVS.
+     - Faults check fails
+     - Not yet: the servo is not drawn.
+     - None yet.
+   * - 34
+     - The integrator's tail divider restarts tens of microseconds after an enable, after the
+       wake-up bench has stopped looking.
+     - Hides a failure
+     - The wake-up runs with amb high last 100 us. The candidate also raises the divider's currents
+       while the window is open.
+     - ambient_wakeup and ambient_wakeup_low over 100 us (not settled at the end at any corner with
+       the servo as built, on signoff/pending; 262 to 490 ns with the candidate in the top).
+   * - 35
+     - Sink and source part by up to 5.40% in 4 of 40 mismatch samples at fast_hot.
+     - Misses ambient_match over mismatch
+     - Not yet.
+     - None yet.
 
 Minor points
 ------------

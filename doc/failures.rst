@@ -394,7 +394,8 @@ four corners then leaves the servo's residual only beyond its maximum, the prese
 worst, fast_hot), and the loop-break bench takes 40 s at slow_cold again. More Newton iterations
 (itl1 2000, itl2 200) also removed the bad points but tripled the loop-break bench's time.
 The deeper fix, a defined state for every inner node of the servo in power-down (vc, y, the
-header and the switches' inner nodes), is not made; rshunt stands in for it in the simulations.
+header and the switches' inner nodes), was made later with the acquisition window, and rshunt left
+the options then (Dark operating points without rshunt, below).
 
 Servo corner just over its window at one crossing
 -------------------------------------------------
@@ -404,9 +405,10 @@ Servo corner just over its window at one crossing
 integrator's gm is highest cold, where the thermal voltage is smallest, and slow resistors raise
 the transimpedance in the servo's loop.
 
-Not fixed: a tail current about 10% lower (a 53-unit diode in the tail divider for 48) would bring
-the corner near 1.8 kHz there and leave the second range's lowest corner, 129 Hz at slow_hot, near
-117 Hz. It needs the whole sign-off run again and has not been made.
+Not fixed then: a tail current about 10% lower (a 53-unit diode in the tail divider for 48) would
+bring the corner near 1.8 kHz there and leave the second range's lowest corner, 129 Hz at slow_hot,
+near 117 Hz. With the transconductors' wells on vdd, Gx fell and ``make crossings`` gives 1860 Hz
+at that crossing, so the tail stays as it is.
 
 Acquisition window losing 400 ns to the integrator's parked state
 -----------------------------------------------------------------
@@ -552,8 +554,9 @@ timestep too small" at its second point) and printed no match_pct at fast_hot, s
 ambient_leakage would no longer have been measured, and one sign-off run of the whole front end
 was heading for more than an hour on 8 cores against 22.5 minutes before.
 
-Not fixed: the window stays out of the top. Its netlist is kept as spice/ambient_window.spice
-(subcircuit mahlok_ambient_window), with the 5 ms fallback taken out again, and the rows of the
+Not fixed then: the window stayed out of the top. Its netlist was kept as spice/ambient_window.spice
+(subcircuit mahlok_ambient_window, removed once the window went into the top), with the 5 ms
+fallback taken out again, and the rows of the
 acquisition and of the wake-up with amb high stay on signoff/pending with the figures of the servo
 as built and the best figures of the window. The next attempt starts at the second stage's current:
 a window loop that keeps its margin with about 9 uA (a nulling resistor in series with Ci, for
@@ -569,3 +572,124 @@ The wakeup bench had taken the 30 ms fallback too, for its runs with amb high; i
 mismatch at slow_cold then took about 4 minutes each instead of seconds, because their enabled
 operating point falls back as well. With the window out of the top, the wakeup deck keeps ngspice's
 own 10 us fallback.
+
+Window in the top with a steered branch
+---------------------------------------
+
+The fourth attempt kept the second stage at 9 uA (XMdp and XMl as in the servo without the window)
+and added a branch beside it: a PMOS on y at XMdp's current density and an NMOS on pr at XMl's,
+about 31 uA, conducting whenever act is high. While the window is open the branch's drain current
+goes to vc, and the stage runs near 40 uA; otherwise it goes elsewhere, so y keeps its voltage
+across the window's edges and every operating point with amb high is one of the servo without the
+window plus a branch that pours its current aside. The acquire bench then met its row at tt in both
+ranges, 241 and 176 ns, with no operating point by the transient fallback (``signoff sim`` of the
+acquire bench at tt).
+
+Handover glitch from the dump node
+----------------------------------
+
+In the first cut of that branch each half's drain was steered to a dump node held by a 4/1 um NMOS
+diode with a 3 uA bleed, about 0.31 V, while vc rested near 0.8 V at fast_hot. When the window
+closed, the branch's drains swung by 0.5 V, the 210 um PMOS's gate-drain capacitance put that step on
+y (19 mV), and the outputs parted by 21 mV for about 30 ns: the acquisition at fast_hot took 951 ns
+against 241 to 372 ns at the other corners (``signoff sim`` of the acquire bench at the four
+corners).
+
+Fix: the two halves share one output node, bx, which a single switch joins to vc while the window
+is open. With the window closed bx rests where the copy balances, within tens of mV of vc, so the
+switch's edge moves it little. The step at the closing edge fell to about 4.5 mV of common mode
+(development run of the acquire deck at fast_hot, outside the tree), and the acquisition at fast_hot
+to 287 ns (acquire bench at the four corners, with the repairs of the next note).
+
+Dark operating points without rshunt
+------------------------------------
+
+With rshunt taken out of the spice options, the dc bench's dark operating points at slow_cold fell
+back to the transient operating point in both ranges (``signoff sim`` of the dc bench at the four
+corners). With amb low the branch's output bx, the integrator's switch node between XM1 and the
+tail, the sink's cascode node ndd, the replica's gate rg, the clamp's gate gc, pr and the fast
+stage's mirror sources had no driver.
+
+Fix: each is held while act is low (XMgm, XMrz, XMcz and XMpz in the servo, XMbu in the window's
+candidate, whose fast stage lost its mirror footer), the integrator's series switch left (vc and y
+are now held by XMvu and XMpk, so it had nothing left to do), and the integrator's diode node nd is
+pulled to VDD while act is low (XMnu), since it carries no current once the outputs part. The operating points at the four corners then converged by Newton (operating points
+of development decks of the dc bench, outside the tree). With the window in the top, the dark runs
+over 40 samples at slow_cold converged by Newton in the wakeup and loopbreak benches (``signoff sim
+--samples 40`` of both at slow_cold); with the servo as built, 3 of the 40 dark wake-up samples
+still reach their enabled reference by ngspice's own 10 us fallback, against 25 of 40 before, and
+no loop-break sample does (``make signoff``).
+
+Before XMnu and the sleep-current repairs below, 7 of the first 33 dark wake-up samples and 7 of
+the first 9 loop-break samples at slow_cold still fell back, and each loop-break sample then took
+about 11 minutes instead of 40 s. A 1 TOhm resistor on any one of several nodes, or any change of
+the netlist, moved which samples failed, so these were marginal Newton runs and not one undriven
+node; more iterations (itl2 500) rescued some and cost 80 s on others. Which of the repairs removed
+them was not isolated.
+
+Wake-up reference seeded at the preset
+--------------------------------------
+
+The wakeup bench preset its outputs and inputs with .ic, which also seeds the enabled reference
+operating point. With amb high, Newton then started from both outputs at one voltage, the
+integrator ran to a rail from there, and no operating point was found; the transient fallback left
+a snapshot with the servo unacquired, so settle_ns read 1e5 at tt while the outputs had settled
+within 0.6 us (``signoff sim`` of the wakeup bench at tt). Bench switches that hold the presets
+through the power-down operating point only removed that case, but the reference at slow_cold with
+amb high still failed Newton, and the 30 ms transient fallback then stopped with every node at NaN.
+
+Fix: the presets are held by bench switches that open 1 ps into the run, and the enabled operating
+point is computed without them. With the window in the top, the runs with amb high then took each
+output's final value at the end of their own 100 us instead, but with the servo as built that end
+is still on the way to the acquired state, and the bench read 289 ns at two corners for outputs
+that had not acquired (``signoff run``). So every run keeps the enabled operating point as its
+reference, and with amb high the deck lengthens ngspice's fallback to 30 ms, where the slow servo
+settles (``make signoff``).
+
+Sleep current of the window's devices
+-------------------------------------
+
+With the window and the power-down state in place, supply_sleep read 2.96 uA at fast_hot against
+the 2 uA stretch row (supply bench, ``signoff run``). The device currents of a power-down operating
+point at fast_hot (development deck of the supply bench, outside the tree) showed the paths, each
+an off device with most of VDD across it: the branch's NMOS under bx held at VDD (570 nA), the tail
+precharge's sink under XMt4 (313 nA), the header XMhd into the pull-down on hdr (250 to 310 nA), the
+delay's sink under XMdd (200 nA), the fast stage's mirror under XMoc (200 nA) and XMl under vc
+(163 nA).
+
+Fix: a footer XMlf under the second stage's NMOS side, on whenever act is high; the precharge sink
+and the delay's sink switched in their sources; XMpw, like XMpu, pulls only while en is high. The
+same operating point gave 1.45 uA with a 40/0.5 um header. A header held at VDD in power-down
+instead turned the replica's PMOS on (10.7 uA), and a 40/0.5 um footer leaked 471 nA against
+121 nA for a 40/0.13 um one in the same deck, so the footer stays short. The longer header also
+lowered Gx by adding its resistance to both transconductors' degeneration: without the window,
+ambient_corner_low fell from 129 to 106 Hz at slow_hot against at least 100 Hz (``signoff sim`` of
+the ac bench at the four corners), so the header is 20/0.13 um again. Without the window the
+servo's footer and XMpw's gating stay, and supply_sleep is 1.02 uA at fast_hot with the long
+header (same runs).
+
+Newton misses with the window in the top
+----------------------------------------
+
+With the window in the top, ngspice's Newton missed the operating point with amb high in 9 to 17 of
+about 45 runs of the ac, dc, noise, pulse, range and stb benches at the four corners (operating
+points of those runs' decks alone, outside the tree), and the transient fallback then stopped
+with "timestep too small" and every node at NaN at slow_cold (ac, dc, pulse, range and stb in a
+``signoff run``, which was stopped). Which runs missed changed with any change of the netlist,
+down to a 1 TOhm resistor on one node. Taking out the switch XMsz between the fast stage and y
+gave 0 misses of 42 in three batteries run with different solver settings, and taking out the
+whole fast stage gave 0 as well. Every other way of joining the fast stage to y missed 2 to 11 of
+42: XMsz with its terminals exchanged, with its well on y, narrower or longer, with its gate tied to
+VDD; an NMOS switch or a transmission gate; the fast stage's output devices straight on y; z held at
+vc instead of vss. The fast stage's wells on vdd instead of on their sources lowered the misses
+from 17 to 9. Node hints on vc and y, more Newton iterations (itl1 400, itl2 500), a smaller
+pivot tolerance, ideal resistors in place of the servo's rppd, stronger off-state pulls and a
+ramped transient fallback with a 0.1 us step did not remove them; the ramped fallback also gave
+outputs 20 mV from the Newton solution at tt.
+
+Not fixed: the window left the top again. spice/ambient_window.spice (subcircuit
+mahlok_ambient_window) holds it as it stood, with the findings of its review built in, and the
+rows of the acquisition and of the wake-up with amb high stay on signoff/pending. The next attempt
+starts at the path into y: a window stage that reaches y through no device of its own, for example
+boost devices beside the pair and its mirror, switched at their sources, or the model evaluation
+that returns NaN once found.

@@ -68,13 +68,13 @@ is not judged. The second range's rows, named with `_low`, run the same benches 
 | bare_rail_crossings | at least 1 | extracted | 1 | 1 | 1 | 1 | met |
 | phase_margin_dm | at least 50 deg | extracted | 72.7 | 78.3 | 71.2 | 65.8 | met |
 | phase_margin_cm | at least 45 deg | extracted | 65.1 | 67.2 | 65.6 | 60.7 | met |
-| wakeup | at most 1000 ns | extracted | 172 | 216 | 182 | 143 | met |
-| wakeup_fast (stretch) | at most 300 ns | extracted | 172 | 216 | 182 | 143 | met |
+| wakeup | at most 1000 ns | extracted | 172 | 214 | 182 | 143 | met |
+| wakeup_fast (stretch) | at most 300 ns | extracted | 172 | 214 | 182 | 143 | met |
 | noise | at most 20 nA | extracted | 6.38 (27 C), 7.32 (125 C) | – | – | – | met |
 | trim_span | at least 20 mV | extracted | 30.6 | 30.9 | 29.3 | 29.2 | met |
 | offset_trimmed | at most 3 mV | extracted | 0.530, worst of 40 samples | – | – | – | met |
 | supply_active | at most 1.2 mA | extracted | 0.803 | – | – | – | met |
-| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 1.21 | met |
+| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 1.22 | met |
 | model_bandwidth | at most 10 % | model | 0.711 | 0.641 | 0.898 | 0.793 | met |
 | pulse_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.76 | 2.80 | 2.28 | met |
 | transimpedance_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.73 | 2.79 | 2.28 | met |
@@ -83,7 +83,7 @@ is not judged. The second range's rows, named with `_low`, run the same benches 
 | rail_crossings_low | 0 | extracted | 0 | 0 | 0 | 0 | met |
 | phase_margin_dm_low | at least 50 deg | extracted | 66.6 | 71.8 | 67.1 | 60.7 | met |
 | phase_margin_cm_low | at least 45 deg | extracted | 64.6 | 66.5 | 65.2 | 60.2 | met |
-| wakeup_low | at most 1000 ns | extracted | 170 | 214 | 180 | 141 | met |
+| wakeup_low | at most 1000 ns | extracted | 170 | 213 | 180 | 141 | met |
 | range_switch | at most 1000 ns | extracted | 19.7 | 22.2 | 25.2 | 18.2 | met |
 | model_bandwidth_low | at most 10 % | model | 0.857 | 0.360 | 0.353 | 1.10 | met |
 
@@ -94,67 +94,69 @@ the corners where they are worst:
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
 | wakeup_reference | at most 20 mV | extracted | 4.91 | 6.73 | 4.40 | 1.57 | met |
-| wakeup_preset | at most 50 mV | extracted | 0.180 | below 0.001 | 2.21 | 27.1 | met |
+| wakeup_preset | at most 50 mV | extracted | 0.190 | below 0.001 | 2.36 | 28.7 | met |
 | bare_vcmref_shift | at most 5 mV | extracted | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
 | antilock_strength | at least 2 | schematic | 6.37 | 5.03 | 6.12 | 7.77 | met |
 | antilock_share | at most 10 % | schematic | 0.0685 | 1.40 | 2.87 | 0.0119 | met |
 | output_headroom | at least 30 mV | schematic | 149 | 128 | 65.1 | 66.4 | met |
 | wakeup_reference_mismatch | at most 20 mV, 40 samples | extracted | – | 12.8 | – | 6.66 | met |
-| output_headroom_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 70.9 | met |
+| output_headroom_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 63.0 | met |
 | offset_trimmed_fast_hot | at most 3 mV, 40 samples | extracted | – | – | – | 0.565 | met |
 | offset_trimmed_slow_cold | at most 3 mV, 40 samples | extracted | – | 0.514 | – | – | met |
 | crossings_mismatch | exactly 1, 40 samples | extracted | – | 1 | – | 1 | met |
 | rail_crossings_mismatch | 0, 40 samples | extracted | – | 0 | – | 0 | met |
-| wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 225 | – | – | met |
+| wakeup_mismatch | at most 1000 ns, 40 samples | extracted | – | 224 | – | – | met |
 | trim_verified | 1, 40 samples | extracted | 1 | – | – | – | met |
 | model_transimpedance | 7.5 to 12.5 kOhm | model | 9.92 | 10.8 | 11.1 | 9.10 | met |
 | noise_low | at most 40 nA | extracted | 16.3 (27 C), 19.3 (125 C) | – | – | – | met |
 | offset_trimmed_low | at most 3 mV, 40 samples | extracted | – | 2.26 | – | 2.00 | met |
 | output_headroom_low | at least 30 mV | schematic | 156 | 133 | 69.9 | 51.3 | met |
-| output_headroom_low_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 56.5 | met |
+| output_headroom_low_mismatch | at least 30 mV, 40 samples | schematic | – | – | – | 47.4 | met |
 | crossing_slope_low | at most 1 | extracted | 0.0313 | 0.0577 | 0.0446 | 0.0200 | met |
 | bare_rail_crossings_low | at least 1 | extracted | 1 | 1 | 1 | 1 | met |
 | model_transimpedance_low | 1.875 to 3.125 kOhm | model | 2.50 | 2.73 | 2.79 | 2.28 | met |
 | trim_zero_split | at most 0.2 mV | extracted | – | – | – | 0.0768 | met |
-| wakeup_150 (stretch) | at most 150 ns | extracted | 172 | 216 | 182 | 143 | missed at three corners, gates nothing |
+| wakeup_150 (stretch) | at most 150 ns | extracted | 172 | 214 | 182 | 143 | missed at three corners, gates nothing |
 
 The ambient-light servo has its own rows, run with amb high and 40 uA of DC ambient current beside
 the photodiode (the leakage row with amb low). The servo is a schematic in every run:
 
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| ambient_residual | within ±10 mV | servo schematic | -2.09 | -1.40 | -3.50 | -3.50 | met |
-| ambient_residual_low | within ±10 mV | servo schematic | -2.08 | -1.36 | -3.47 | -3.48 | met |
-| ambient_residual_mismatch | within ±10 mV, 40 samples | servo schematic | – | – | – | -6.37 to -0.981 | met |
-| ambient_corner | 100 to 2000 Hz | servo schematic | 1010 | 731 | 514 | 1328 | met |
-| ambient_corner_low | 100 to 2000 Hz | servo schematic | 256 | 185 | 129 | 337 | met |
-| ambient_pulse | 7.5 to 12.5 kOhm | servo schematic | 9.92 | 10.8 | 11.1 | 9.08 | met |
-| ambient_pulse_low | 1.875 to 3.125 kOhm | servo schematic | 2.50 | 2.75 | 2.80 | 2.28 | met |
-| ambient_bandwidth | at least 10 MHz | servo schematic | 21.8 | 18.4 | 17.0 | 25.5 | met |
+| ambient_residual | within ±10 mV | servo schematic | -2.08 | -1.43 | -3.06 | 1.65 | met |
+| ambient_residual_low | within ±10 mV | servo schematic | -2.08 | -1.43 | -3.04 | 1.64 | met |
+| ambient_residual_mismatch | within ±10 mV, 40 samples | servo schematic | – | – | – | -0.887 to 4.52 | met |
+| ambient_corner | 100 to 2000 Hz | servo schematic | 928 | 673 | 472 | 1242 | met |
+| ambient_corner_low | 100 to 2000 Hz | servo schematic | 235 | 170 | 119 | 312 | met |
+| ambient_pulse | 7.5 to 12.5 kOhm | servo schematic | 9.92 | 10.8 | 11.1 | 9.09 | met |
+| ambient_pulse_low | 1.875 to 3.125 kOhm | servo schematic | 2.5 | 2.75 | 2.8 | 2.28 | met |
+| ambient_bandwidth | at least 10 MHz | servo schematic | 21.8 | 18.4 | 17 | 25.5 | met |
 | ambient_bandwidth_low | at least 10 MHz | servo schematic | 51.6 | 44.9 | 38.9 | 58.1 | met |
-| ambient_phase_margin_dm | at least 50 deg | servo schematic | 72.8 | 78.4 | 71.5 | 65.9 | met |
-| ambient_phase_margin_dm_low | at least 50 deg | servo schematic | 66.6 | 71.8 | 67.2 | 60.7 | met |
+| ambient_phase_margin_dm | at least 50 deg | servo schematic | 72.8 | 78.4 | 71.4 | 65.9 | met |
+| ambient_phase_margin_dm_low | at least 50 deg | servo schematic | 66.6 | 71.7 | 67.2 | 60.7 | met |
 | ambient_crossings | exactly 1 | servo schematic | 1 | 1 | 1 | 1 | met |
-| ambient_match | at most 5 % | servo schematic | 1.22 | 1.36 | 3.01 | 3.89 | met |
-| ambient_leakage | at most 20 nA | servo schematic | – | – | – | 0.0452 | met |
-| ambient_noise | at most 20 nA | servo schematic | 15.8 (27 C), 17.6 (125 C) | – | – | – | met |
-| ambient_range | at most 1000 ns | servo schematic | 2.05 | 1.90 | 2.34 | 12.0 | met |
+| ambient_match | at most 5 % | servo schematic | 1.21 | 1.3 | 2.97 | 4.02 | met |
+| ambient_leakage | at most 20 nA | servo schematic | – | – | – | 0.0448 | met |
+| ambient_noise | at most 20 nA | servo schematic | 14.4 (27 C), 16.0 (125 C) | – | – | – | met |
+| ambient_range | at most 1000 ns | servo schematic | 2.03 | 1.88 | 2.3 | 8.5 | met |
 | ambient_supply | at most 1.2 mA | servo schematic | 0.913 | – | – | – | met |
-| ambient_acquire | at most 1000 ns | servo schematic | 5.09 ms | 8.52 ms | 6.89 ms | 2.18 ms | missed, pending |
-| ambient_acquire_low | at most 1000 ns | servo schematic | 5.53 ms | 9.60 ms | 7.57 ms | 2.81 ms | missed, pending |
-| ambient_acquire_mismatch | at most 1000 ns, 40 samples | servo schematic | – | 7.02 to 10.7 ms | – | – | missed, pending |
-| ambient_wakeup | at most 1000 ns | servo schematic | 3000 | 3000 | 3000 | 3000 | missed, pending (not settled at the end of the bench's 3 us) |
-| ambient_wakeup_low | at most 1000 ns | servo schematic | 3000 | 3000 | 3000 | 3000 | missed, pending (not settled at the end of the bench's 3 us) |
+| ambient_acquire | at most 1000 ns | servo schematic | 1.07 ms | 1.92 ms | 1.90 ms | 0.62 ms | missed, pending |
+| ambient_acquire_low | at most 1000 ns | servo schematic | 1.32 ms | 2.09 ms | 2.61 ms | 0.83 ms | missed, pending |
+| ambient_acquire_mismatch | at most 1000 ns, 40 samples | servo schematic | – | 1.60 to 2.37 ms | – | – | missed, pending |
+| ambient_wakeup | at most 1000 ns | servo schematic | 100 us | 100 us | 100 us | 100 us | missed, pending (not settled at the end of the bench's 100 us) |
+| ambient_wakeup_low | at most 1000 ns | servo schematic | 100 us | 100 us | 100 us | 100 us | missed, pending (not settled at the end of the bench's 100 us) |
 
 The residual is the differential output with no pulse. ambient_match takes the sink against the
-source from 10 uA up to the servo's maximum (57 uA at slow_cold, beyond the bench's 60 uA at the
+source from 10 uA up to the servo's maximum (56 uA at slow_cold, beyond the bench's 60 uA at the
 other corners). After amb rises, the servo needs milliseconds to acquire the ambient, and after an
-enable with amb high the outputs have not settled by the end of the wakeup bench's 3 us: the five
+enable with amb high the outputs have not settled by the end of the wakeup bench's 100 us: the five
 rows of acquisition and wake-up with amb high are not met and stand on signoff/pending. An
 acquisition window drawn up as a candidate block, spice/ambient_window.spice, met them at the four
-corners (302 to 489 ns, `signoff sim` with the block in the top, three cells extracted), but ngspice's operating points with
-amb high then failed at tt and the ambient bench stopped at slow_cold, so it is not in the top
-(doc/failures.rst).
+corners (163 to 490 ns, `signoff sim` with the block in the top, three cells extracted), but
+ngspice's Newton then missed about one operating point in five with amb high and its transient
+fallback stopped at slow_cold, so it is not in the top (doc/failures.rst). In power-down every inner
+node of the servo is held at a rail, and the simulations need no shunt resistance from every node to
+ground.
 
 The trimmed offset of the second range keeps the code that the production trim picked in the main
 range at 27 C. The second-range rows at fast_hot over mismatch use the operating bench at 80 uA.
@@ -206,13 +208,13 @@ The short benches were also run outside CI at six crossings of the ranges (slow 
 passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at 1.32 V),
 in both ranges with the three cells drawn. doc/crossings.rst holds every figure, written by
 `make crossings`. Every row that ran there was met, except the stretch row wakeup_150 (134 to
-197 ns) and ambient_corner at fast MOS, slow passives, -40 C and 1.32 V, where the servo's corner
-is 2002 Hz against 2000 Hz. The trim span's thinnest point is recorded by `make span-record`, above.
+197 ns) and the five rows of acquisition and wake-up with amb high that stand on signoff/pending.
+The servo's corner reaches 1860 Hz at fast MOS, slow passives, -40 C and 1.32 V, against 2000 Hz. The trim span's thinnest point is recorded by `make span-record`, above.
 
 The configurations of the core, the bias block and the trim DAC end in SIGNOFF PASS, and that of the
 whole front end in SIGNOFF OPEN: signoff/pending, which `make test` prints, holds its five rows of
-acquisition and wake-up with amb high, and the servo's corner at the crossing named above, which no
-configuration of CI runs.
+acquisition and wake-up with amb high, and the drawn servo, whose locked limits
+(signoff/ambient.limits.toml) no configuration includes until the servo is drawn.
 
 ## Faults
 
@@ -248,7 +250,7 @@ on signoff/pending.
 | `make characteristics` | writes the datasheet's characteristics tables from the results of the last `make signoff` |
 | `python3 -m mahlok.trim --offsets FILE` | runs the production trim on a part's measured offsets, one `code offset_mv` pair a line; exit 0 pass, 1 fail, 2 unreadable |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI, a few minutes) |
-| `make ambient-overrange` | runs the overrange bench at the four corners: 80 uA of ambient current with amb high falls to 40 uA, and the time until both outputs stay within 10 mV of their final value (outside CI, about a minute) |
+| `make ambient-overrange` | runs the overrange bench at the four corners: amb rises with 80 uA of ambient current, which falls to 40 uA 10 ms later, and prints the time until both outputs stay within 10 mV of their final value (outside CI, about two minutes) |
 | `make range-switch` | runs the range switches alone at tt and slow_cold and prints their on-resistance and gate capacitance (outside CI, seconds) |
 | `make test` | runs the pytest tests and the rule script, prints signoff/pending, builds the GDS files and LEF abstracts and runs `signoff run` on each configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
 
@@ -267,11 +269,11 @@ runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second
 
 | folder | contents |
 |---|---|
-| spice/ | the six leaf cells, mahlok_core and mahlok |
+| spice/ | the six leaf cells, mahlok_core and mahlok, and the candidate servo with an acquisition window (ambient_window.spice), which no deck includes |
 | benches/ | ngspice decks: pulse, dc, ac, loopbreak, stb, wakeup, noise, supply, operating, range |
 | mahlok/ | loop-break analyser, Tian loop-gain analysis, the ngspice driver that the command benches share, production trim (search, verification, offsets-file reader) and the trim command bench, the Python model, its block runs and command bench, and the model records |
 | layout/ | the layout scripts of the three cells and the drawing primitives they share (drawing.py), the Magic script for the LEF abstracts, the picture script and the project's own rule script |
 | crossings/ | the runs at the crossings of the ranges |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the four configurations (the front end, the drawn core, bias block and trim DAC), the four copied limits files, the pending list, and in records/ the configuration of the trim span's record |
+| signoff/ | the four configurations (the front end, the drawn core, bias block and trim DAC), the five copied limits files (the drawn servo's among them, which no configuration includes yet), the pending list, and in records/ the configuration of the trim span's record |
 | doc/ | datasheet with its plots and their scripts, model records, design review, design failures, crossing runs and the layout pictures |
