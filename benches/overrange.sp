@@ -38,8 +38,8 @@ Cln outn 0 0.5p
 
 * PHOTODIODE, DARK; AMBIENT FROM IOVER TO IAMB AT 10 MS
 * amb rises at 1 us with the ambient beyond the servo's maximum, and the integrator has 10 ms to run
-* into its limit: an operating point with amb high and the servo at its limit was not found by
-* Newton, and ngspice's transient fallback stopped.
+* into its limit: with the acquisition window's candidate in the top, Newton found no operating
+* point with amb high and the servo at its limit, and ngspice's transient fallback stopped.
 Ipd inn inp dc 0
 Iamb inn inp pwl(0 {iover} 10m {iover} 10.00001m {iamb})
 Cpd inp inn 1p

@@ -675,7 +675,9 @@ With the window in the top, ngspice's Newton missed the operating point with amb
 about 45 runs of the ac, dc, noise, pulse, range and stb benches at the four corners (operating
 points of those runs' decks alone, outside the tree), and the transient fallback then stopped
 with "timestep too small" and every node at NaN at slow_cold (ac, dc, pulse, range and stb in a
-``signoff run``, which was stopped). Which runs missed changed with any change of the netlist,
+``signoff run``, which was stopped), and the overrange bench found no operating point at 80 uA at
+tt; that bench now raises amb 1 us into its run instead. Which runs missed changed with any change
+of the netlist,
 down to a 1 TOhm resistor on one node. Taking out the switch XMsz between the fast stage and y
 gave 0 misses of 42 in three batteries run with different solver settings, and taking out the
 whole fast stage gave 0 as well. Every other way of joining the fast stage to y missed 2 to 11 of

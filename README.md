@@ -257,11 +257,10 @@ on signoff/pending.
 The targets that draw plots need matplotlib, so run them with the virtual environment that
 .ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command;
 .ci/run installs what the flow uses, sets up a virtual environment from requirements.txt and calls
-it. The whole of CI took 32 min 27 s on 8 cores, in a clean clone with an empty HOME and a
+it. The whole of CI took 35 min 20 s on 8 cores, in a clean clone with an empty HOME and a
 read-only copy of the locked limits beside it, which signoff compared; that is over the 30 minutes
-that CI is meant to stay within. The acquire bench's 48 runs took 1267 s of ngspice time in that run
-and the wakeup bench's 8 runs with amb high 367 s, about 3.4 minutes on 8 cores; the rest of the rise
-from the 22 min 34 s before them was not traced. One bench at one corner
+that CI is meant to stay within. In that run the front end's rows took 1138 s and its five fault
+checks 924 s; the rest was the three drawn cells, pytest and the rule script. One bench at one corner
 runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second range with
 `--at rng=1` added.
 
