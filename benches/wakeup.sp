@@ -60,8 +60,8 @@ Vtmax tmax 0 {1n+amb*9n}
 * PRESET: THE POWERED-DOWN FRONT END HOLDS THESE AS CHARGE UNTIL EN RISES
 * Bench switches hold the four nodes at the preset through the power-down operating point and open
 * 1 ps into the run. They stay open for the enabled reference: an .ic there seeds Newton with inputs
-* and outputs at one voltage, the servo's integrator runs to a rail from it, and with amb high Newton
-* found no operating point.
+* and outputs at one voltage, the servo's integrator runs to a rail from it, and with amb high and
+* the acquisition window's candidate in the top Newton found no operating point.
 Vpre pre 0 {vpre*vdd}
 Vhold hold 0 pwl(0 {1-enop} 1p 0)
 Shp outp pre hold 0 preset_switch

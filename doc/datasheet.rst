@@ -115,8 +115,9 @@ on vdd, so that no drain held at VDD faces a well held low. The inner node of ea
 to VDD while en is high, which leaves each switch's gate at least 0.36 V below the summing node; in
 power-down those nodes rest in the off stacks, because at VDD they would leak into the inputs. No
 node is left to leakage, so the simulations need no shunt resistance from every node to ground. In
-power-down the servo's off devices add about 0.43 uA at fast_hot (supply_sleep gives
-1.22 uA, against 0.79 uA before the servo was added).
+power-down the servo's off devices add about 0.43 uA at fast_hot (supply_sleep of the supply
+bench gives 1.22 uA, ``make signoff``, three cells extracted, servo schematic, against 0.79 uA
+before the servo was added).
 
 The table gives the servo's rows, each run with 40 uA of ambient current and amb high except the
 leakage row. Every figure comes from ``make signoff``, with the servo as a schematic beside the
