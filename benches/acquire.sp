@@ -10,10 +10,11 @@ Mahlok acquisition of the ambient current when amb rises, and release when it fa
 .include ../spice/mahlok.spice
 .param rng=0 amb=1 iamb=40u
 
-* The integrator's tail slews vc at about 0.2 V per ms until the transconductors conduct, and the
-* loop then settles with a time constant of at most 0.3 ms (1.2 ms in the second range). amb stays
-* high for 16 ms, 20 ms in the second range, so that the final value read is the settled one.
-.param thigh={16m+rng*4m}
+* The acquisition window acquires within about 0.4 us of the edge. The step left when the window
+* closes, a few mV, then settles with the integrator's time constant of at most 0.35 ms (1.4 ms in
+* the second range), so amb stays high for 3 ms, 7 ms in the second range, five time constants or
+* more, and the final value read is the settled one.
+.param thigh={3m+rng*4m}
 .param tfall={1u+thigh}
 .param tstop={tfall+20u}
 
@@ -31,6 +32,13 @@ Rrng rng_src rng 1k
 * AMB RISES AT 1 US AND FALLS AT TFALL, 1 NS EDGES
 Vamb amb_src 0 pwl(0 0 1u 0 1.001u {amb*vdd} {tfall} {amb*vdd} {tfall+1n} 0)
 Ramb amb_src amb 1k
+
+* STEP LIMIT THROUGH THE ACQUISITION WINDOW
+* The window closes about 1 us after amb rises. With the run's 5 us step limit, a step across that
+* edge stopped ngspice ("timestep too small") in 7 of 40 mismatch samples at slow_cold; a breakpoint
+* every 5 ns for 3 us after the edge keeps the steps short there. brk drives nothing else.
+Vbrk brk 0 pulse(0 1 1u 5n 5n 5n 20n 150)
+Rbrk brk 0 1meg
 
 * TRIM CODE 0
 Vtrim tsrc 0 0

@@ -32,7 +32,7 @@ Rtrim tsrc t0 1k
 Xbias ibias en enb nb pb vcmref vb2 vdd 0 mahlok_bias
 Xdac t0 t0 t0 t0 t0 t0 inp inn pb vdd 0 mahlok_trimdac
 Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd 0 mahlok_core
-Xamb outp outn inp_amb inn_amb amb en pb vdd 0 mahlok_ambient
+Xamb outp outn inp_amb inn_amb amb en rng pb vdd 0 mahlok_ambient
 Vsink inp inp_amb 0
 Vsource inn_amb inn 0
 Clp outp 0 0.5p

@@ -41,7 +41,7 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * FITTED SERVO, ITS SINK AND SOURCE METERED
-Xamb outp outn sp_amb sn_amb amb en pb vdd 0 mahlok_ambient
+Xamb outp outn sp_amb sn_amb amb en rng pb vdd 0 mahlok_ambient
 Vsink sp sp_amb 0
 Vsource sn_amb sn 0
 XCap outp 0 cparasitic c=5f
@@ -64,7 +64,7 @@ Clp2 outp2 0 0.5p
 Cln2 outn2 0 0.5p
 
 * BARE SERVO
-Xamb2 outp2 outn2 sp2 sn2 amb en pb2 vdd 0 mahlok_ambient
+Xamb2 outp2 outn2 sp2 sn2 amb en rng pb2 vdd 0 mahlok_ambient
 XCap2 outp2 0 cparasitic c=5f
 XCan2 outn2 0 cparasitic c=5f
 XCsp2 sp2 0 cparasitic c=3f
@@ -73,9 +73,17 @@ XCpa2 pb2 0 cparasitic c=10f
 XCam2 amb 0 cparasitic c=10f
 XCea2 en 0 cparasitic c=10f
 
+* SERVO ON OR OFF, FOR THE CONTROL SECTION
+Vambon ambon 0 {amb}
+
 .control
 * OPERATING POINT FALLBACK LONG ENOUGH FOR THE SERVO TO SETTLE
-optran 1 1 1 1u 30m 0
+* Only with amb high: a dark run's fallback settles within ngspice's own 10 us, and a sweep point
+* that falls back costs 10 us of transient instead of 30 ms.
+let servo = @vambon[dc]
+if servo gt 0.5
+  optran 1 1 1 1u 30m 0
+end
 
 save vdd sp sn sp2 sn2 vcmref vcmref2 vb2 vt amb_src vsink#branch vsource#branch
 op

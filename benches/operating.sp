@@ -37,7 +37,7 @@ XCcmg cmg vss cparasitic c=10f
 Xbias ibias en enb nb pb vcmref vb2 vddbias vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
 Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core_schematic
-Xamb outp outn inp inn amb en pb vdd vss mahlok_ambient
+Xamb outp outn inp inn amb en rng pb vdd vss mahlok_ambient
 
 * WIRE LOADS BETWEEN THE CELLS
 XCpb pb vss cparasitic c=30f
@@ -107,7 +107,7 @@ Clp2 outp2 0 0.5p
 Cln2 outn2 0 0.5p
 
 * ITS AMBIENT SERVO
-Xamb2 outp2 outn2 sp2 sn2 amb en pb2 vdd2 0 mahlok_ambient
+Xamb2 outp2 outn2 sp2 sn2 amb en rng pb2 vdd2 0 mahlok_ambient
 XCap2 outp2 0 cparasitic c=5f
 XCan2 outn2 0 cparasitic c=5f
 XCsp2 sp2 0 cparasitic c=3f

@@ -23,6 +23,14 @@ Rrng rng_src rng 1k
 Vamb amb_src 0 pwl(0 0 1u 0 1.001u {amb*vdd})
 Ramb amb_src amb 1k
 
+* STEP LIMIT THROUGH THE ACQUISITION WINDOW
+* The window closes about 1 us after amb rises. In the acquire bench, whose step limit is 5 us as
+* here, a step across that edge stopped ngspice ("timestep too small") in 7 of 40 mismatch samples
+* at slow_cold; a breakpoint every 5 ns for 3 us after the edge keeps the steps short there. brk
+* drives nothing else.
+Vbrk brk 0 pulse(0 1 1u 5n 5n 5n 20n 150)
+Rbrk brk 0 1meg
+
 * TRIM CODE 0
 Vtrim tsrc 0 0
 Rt0 tsrc t0 1k
@@ -38,8 +46,9 @@ Cln outn 0 0.5p
 
 * PHOTODIODE, DARK; AMBIENT FROM IOVER TO IAMB AT 10 MS
 * amb rises at 1 us with the ambient beyond the servo's maximum, and the integrator has 10 ms to run
-* into its limit: with the acquisition window's candidate in the top, Newton found no operating
-* point with amb high and the servo at its limit, and ngspice's transient fallback stopped.
+* into its limit, so the run starts from the operating point with amb low: with an earlier version
+* of the acquisition window, Newton found no operating point with amb high and the servo at its
+* limit, and ngspice's transient fallback stopped.
 Ipd inn inp dc 0
 Iamb inn inp pwl(0 {iover} 10m {iover} 10.00001m {iamb})
 Cpd inp inn 1p

@@ -37,7 +37,7 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 * AMBIENT SERVO ON THE SUMMING NODES
-Xamb outp outn sp sn amb en pb vdd 0 mahlok_ambient
+Xamb outp outn sp sn amb en rng pb vdd 0 mahlok_ambient
 XCap outp 0 cparasitic c=5f
 XCan outn 0 cparasitic c=5f
 XCsp sp 0 cparasitic c=3f

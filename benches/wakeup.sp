@@ -53,15 +53,18 @@ Vambon ambon 0 {amb}
 
 * RUN LENGTH AND STEP LIMIT
 * With the servo on, the run lasts 100 us, past the restart of the integrator's tail tens of
-* microseconds after the edge; a 1 ns step limit over that length would take minutes.
+* microseconds after the edge, with a 100 ns step limit; a breakpoint every 5 ns for the first
+* 3 us keeps the steps short through the enable, the acquisition window and its close.
 Vtstop tstop 0 {3.02u+amb*97u}
-Vtmax tmax 0 {1n+amb*9n}
+Vtmax tmax 0 {1n+amb*99n}
+Vbrk brk 0 pulse(0 1 20n 5n 5n 5n 20n 150)
+Rbrk brk 0 1meg
 
 * PRESET: THE POWERED-DOWN FRONT END HOLDS THESE AS CHARGE UNTIL EN RISES
 * Bench switches hold the four nodes at the preset through the power-down operating point and open
 * 1 ps into the run. They stay open for the enabled reference: an .ic there seeds Newton with inputs
-* and outputs at one voltage, the servo's integrator runs to a rail from it, and with amb high and
-* the acquisition window's candidate in the top Newton found no operating point.
+* and outputs at one voltage, the servo's integrator runs to a rail from it, and with amb high Newton
+* found no operating point from there.
 Vpre pre 0 {vpre*vdd}
 Vhold hold 0 pwl(0 {1-enop} 1p 0)
 Shp outp pre hold 0 preset_switch

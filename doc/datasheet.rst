@@ -115,9 +115,10 @@ on vdd, so that no drain held at VDD faces a well held low. The inner node of ea
 to VDD while en is high, which leaves each switch's gate at least 0.36 V below the summing node; in
 power-down those nodes rest in the off stacks, because at VDD they would leak into the inputs. No
 node is left to leakage, so the simulations need no shunt resistance from every node to ground. In
-power-down the servo's off devices add about 0.43 uA at fast_hot (supply_sleep of the supply
-bench gives 1.22 uA, ``make signoff``, three cells extracted, servo schematic, against 0.79 uA
-before the servo was added).
+power-down the servo's off devices add about 0.90 uA at fast_hot, of which the acquisition
+window's devices add about 0.47 uA (supply_sleep of the supply bench gives 1.69 uA, ``make
+signoff``, three cells extracted, servo schematic, against 1.22 uA without the window and 0.79 uA
+before the servo was added), within the 2 uA of the stretch row.
 
 The table gives the servo's rows, each run with 40 uA of ambient current and amb high except the
 leakage row. Every figure comes from ``make signoff``, with the servo as a schematic beside the
@@ -376,35 +377,36 @@ range the same bench gave 21.9 and 25.3 nA before the servo's power-down repairs
 signoff/mahlok.toml noise --corner tt --at amb=1 --at iamb=4e-5 --at rng=1 --at temp=27,125``, not
 run again since), within the second range's own 40 nA but held by no row with the servo on.
 
-Acquisition is slow: the integrator's 1.5 nA tail slews vc at about 0.2 V per ms. After amb rises
-with 40 uA present, both outputs come within 10 mV of their final value 0.62 to 1.92 ms later over the
-four corners, and 0.83 to 2.61 ms later in the second range (acquire_ns of the acquire bench,
-``make signoff``, three cells extracted, servo schematic). vc starts from VDD with y parked on it,
-so the second stage rests near its own bias and vc reaches the transconductors' threshold sooner
-than from the servo's earlier off state (2.18 to 8.52 ms). Until the servo has acquired, the outputs
-carry the ambient as they do with amb low. The rows that hold the acquisition and the wake-up with
-amb high to 1 us (ambient_acquire, ambient_acquire_low, ambient_acquire_mismatch, ambient_wakeup and
-ambient_wakeup_low) are not met and stand on signoff/pending. The plot shows both outputs at tt
-after amb rises (``python3 doc/plots.py``, acquire bench at tt, three cells extracted, servo
-schematic).
+Left to itself the integrator's 1.5 nA tail would slew vc at about 0.2 V per ms, so the servo
+would take milliseconds to acquire after every enable and every rise of amb. An acquisition window
+therefore opens for about 1 us whenever amb and en are both high after either was low: a unit
+current of the tail divider empties 2 pF (dly) to an inverter's threshold, and dly is held at VDD
+while act is low, so every edge gets a full window, an enable after a short sleep too. For the
+window's length a PMOS pair with source degeneration, at 10 uA a side, drives the integrator's node
+y through a narrow PMOS switch, about 100 uS in the main range and four times that in the second,
+so the window's loop crosses near 2 MHz in both ranges, below the fast loop's 17 MHz. A branch at
+the densities of the second stage's devices conducts whenever act is high and joins vc only while
+the window is open, so the second stage's current and y's voltage are the same on both sides of
+the window's closing edge. No logic gate reaches the switch into y at DC: its gate is held at VDD
+by a pull-up whose own gate rests at vss, and the window's edges move both through MIM capacitors.
+A gate driven by logic sat low while ngspice stepped gmin or the sources, and Newton then missed
+operating points with amb high (doc/failures.rst).
+
+After amb rises with 40 uA present, both outputs come within 10 mV of their final value 220 to 402 ns
+later over the four corners, and 176 to 284 ns later in the second range, 380 to 459 ns over 40
+mismatch samples at slow_hot, the slowest corner (acquire_ns of the acquire bench, rows
+ambient_acquire, ambient_acquire_low and ambient_acquire_mismatch, ``signoff sim
+signoff/mahlok.toml acquire wakeup --samples 40``, three cells extracted, servo schematic). After an enable with amb high, from either rail, they settle within 310 to 512 ns
+(277 to 415 ns with rng high) and stay within 10 mV of the enabled operating point to the end of the
+bench's 100 us, past the restart of the integrator's tail (ambient_wakeup and ambient_wakeup_low,
+wakeup bench, same run). The plot shows both outputs at tt after amb rises in both ranges
+(``python3 doc/plots.py``, acquire bench at tt, three cells extracted, servo schematic).
 
 .. image:: plot_acquire.png
    :width: 100%
 
-An acquisition window of about 1 us after amb or en rises is drawn up as a candidate block,
-spice/ambient_window.spice. A fast PMOS pair at 10 uA a side drives the integrator's node y, and a
-branch at the densities of the second stage's devices conducts whenever act is high and joins vc
-only while the window is open, so the second stage's current and y's voltage are the same on both
-sides of the window's closing edge. In the top it met the rows of acquisition and wake-up with amb
-high at the four corners: 231 to 360 ns after amb rises, 163 to 245 ns in the second range, with at
-most 2.1 mV of step at the window's closing edge (acquire_ns and handover_mv of the acquire bench,
-``signoff sim`` at the four corners; 260 and 191 ns at tt with the block as kept), and 262 to
-490 ns after an enable from either rail in 100 us runs (wakeup bench, ``signoff sim``). ngspice's
-Newton then missed about one operating point in five with amb high, and its transient fallback
-stopped at slow_cold, so the window is not in the top (doc/failures.rst).
-
-Every change of en, amb and rng with 40 uA of ambient current present, with the servo as built (three
-cells extracted, servo schematic, in every run):
+Every change of en, amb and rng with 40 uA of ambient current present (three cells extracted, servo
+schematic, in every run):
 
 .. list-table::
    :header-rows: 1
@@ -413,26 +415,25 @@ cells extracted, servo schematic, in every run):
      - Settles within
      - Figure and run
    * - en rises with amb high
-     - more than 100 us at every corner
-     - settle_ns of the wakeup bench, not settled to 10 mV of the enabled operating point at the end
-       of its 100 us run at any corner in either range (rows ambient_wakeup and ambient_wakeup_low,
-       ``make signoff``); the servo restarts from vc at VDD
+     - 310 to 512 ns, 277 to 415 ns with rng high
+     - settle_ns of the wakeup bench from both rails, 100 us runs (rows ambient_wakeup and
+       ambient_wakeup_low, ``signoff sim signoff/mahlok.toml acquire wakeup --samples 40``)
    * - amb rises
-     - 0.62 to 1.92 ms, 0.83 to 2.61 ms with rng high
-     - acquire_ns of the acquire bench (rows ambient_acquire and ambient_acquire_low, ``make signoff``)
+     - 220 to 402 ns, 176 to 284 ns with rng high
+     - acquire_ns of the acquire bench (rows ambient_acquire and ambient_acquire_low, same run)
    * - amb falls
      - 28 to 54 ns, 13 to 17 ns with rng high
      - release_ns of the same acquire runs: both outputs within 10 mV of their value 20 us later,
        printed by no row
    * - rng changes with amb high
-     - 1.9 to 8.5 ns
+     - 2.0 to 9.5 ns
      - ambient_range, the range bench, ``make signoff``
    * - ambient current above the servo's maximum (80 uA for 10 ms) falls back to 40 uA
-     - 0.65 to 4.61 ms
-     - recover_us of the overrange bench, ``make ambient-overrange``, outside CI (654, 2665, 4609 and
-       3347 us at fast_hot, tt, slow_cold and slow_hot); amb rises 1 us into the run with 80 uA
-       present, and the ambient falls to 40 uA 10 ms later, while act stays high, so the slow
-       integrator alone brings the servo back from its limit
+     - 0.65 to 4.64 ms
+     - recover_us of the overrange bench, ``make ambient-overrange``, outside CI (648, 2649, 4639 and 3307 us at
+       fast_hot, tt, slow_cold and slow_hot); amb rises 1 us into the run with 80 uA present,
+       the window takes the servo to its limit, and the ambient falls to 40 uA 10 ms later while act
+       stays high, so no window opens and the integrator alone brings the servo back from its limit
 
 Pins
 ----
@@ -1220,16 +1221,19 @@ What is not covered
   top (3 fF on each summing node, 5 fF on each output, 10 fF each on pb, amb and en). Its Ci and Cf
   are ideal MIM models without the parasitic of a drawn plate.
 - The decks that run the servo with amb high lengthen ngspice's fallback transient operating point
-  to 30 ms, so that the servo settles in it where Newton misses. In ``make signoff`` the ambient
-  bench reaches three of its operating points at slow_cold and fast_hot by that fallback, and 3 of
-  the 40 dark wake-up samples at slow_cold reach their enabled reference by ngspice's own 10 us
-  fallback (doc/failures.rst).
+  to 30 ms, so that the servo settles in it where Newton misses. In ``make signoff`` with the window
+  in the top, the ambient bench reaches three of its operating points at slow_cold and slow_hot by
+  that fallback, the dc bench one of its 40 samples with amb high at fast_hot, and 5 of the 40 dark
+  wake-up samples at slow_cold reach their enabled reference by ngspice's own 10 us fallback; each
+  converged there. With the operating point forced through the 30 ms fallback, 1 of 8 development
+  decks with amb high stopped with "timestep too small", against none of 16 without the window, so
+  a run whose Newton misses with amb high can still stop there (doc/failures.rst).
 - Nothing measures the current into the integrator's node y on its own. The plan's budget there is
   100 pA at fast_hot, gate tunnelling included. Its effect is in the residual rows, which hold the
   pair's offset and that current together, over 40 mismatch runs at fast_hot.
-- Wake-up and acquisition with amb high take milliseconds; their rows stand on signoff/pending
-  until an acquisition window is in the top. The release after amb falls and the recovery from
-  ambient current beyond the servo's maximum are printed by no row. The wake-up runs with amb high
+- The release after amb falls and the recovery from ambient current beyond the servo's maximum
+  are printed by no row, nor is the step that the window's close leaves at the outputs (a few mV
+  in the acquire runs, inside the 10 mV band of ambient_acquire). The wake-up runs with amb high
   last 100 us, past the restart of the integrator's tail after an enable. The servo's noise in the second
   range and the sink against the source over mismatch are printed by no row either.
 - The LEF pins are the labelled points of the Metal3 pin columns inside each cell, reached from
@@ -1240,8 +1244,10 @@ What is not covered
   the window of 1.875 to 3.125 kOhm.
 - The range crossings of doc/crossings.rst (``make crossings``, both ranges, three cells extracted,
   servo schematic) leave out the rows that are judged over mismatch, at one corner only, or by the
-  trim and model benches. Every row that ran there was met, except the stretch row wakeup_150 and
-  the five rows of acquisition and wake-up with amb high that stand on signoff/pending. The servo's
+  trim and model benches. It ran before the acquisition window went into the top, and every row
+  that ran there was met then, except the stretch row wakeup_150 and the five rows of acquisition
+  and wake-up with amb high, which the servo without its window missed. It was not run again with
+  the window. The servo's
   corner is highest at fast MOS with slow passives, -40 C and 1.32 V, 1860 Hz against 2000 Hz: the
   integrator's gm is highest cold, and slow resistors raise the transimpedance in the loop. It was
   2002 Hz there before the transconductors' wells moved to vdd, which lowered Gx.

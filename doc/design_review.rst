@@ -331,9 +331,8 @@ Ambient light
 Findings 17 to 20 came from the review of the plan's ambient-light servo, which ran short decks of
 single devices and legs and built no servo. All four were fixed in the servo as built, which also
 departs from the plan where the plan failed on the kit (doc/failures.rst). Finding 21 came from the
-servo as built, and is not fixed: its window is drawn up as a candidate block that is not in the
-top. Figures are from ``make signoff`` with the servo as a schematic beside the three extracted
-cells, unless a row names another run.
+servo as built, and is fixed by the acquisition window in the top. Figures are from ``make signoff``
+with the servo as a schematic beside the three extracted cells, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -388,27 +387,27 @@ cells, unless a row names another run.
        every rise of amb the outputs stay overloaded for milliseconds. Holding vc through sleep
        fails: 1 nA droops it by 0.1 V per ms at fast_hot.
      - Misses the 1 us wake-up with amb high
-     - Not fixed in the top. The candidate spice/ambient_window.spice opens a window of about 1 us
-       whenever amb and en are both high after either was low, in which a degenerated PMOS pair at
-       10 uA a side drives the integrator's node y and a branch joins the second stage (findings 28
-       and 30). In the top it met the rows below at the four corners, but ngspice's Newton then
-       missed about one operating point in five with amb high (doc/failures.rst).
-     - Own rows ambient_acquire (0.62 to 1.92 ms), ambient_acquire_low (0.83 to 2.61 ms),
-       ambient_acquire_mismatch (1.60 to 2.37 ms), ambient_wakeup and ambient_wakeup_low (not settled
-       within the wakeup bench's 100 us), every limit 1000 ns, all on signoff/pending. With the
-       candidate: 231 to 360 ns, 163 to 245 ns, and 262 to 490 ns after an enable (``signoff sim``
-       with the block in the top, three cells extracted).
+     - A window of about 1 us opens whenever amb and en are both high after either was low: a unit
+       current of the tail divider empties 2 pF, held at VDD while act is low, to an inverter's
+       threshold. For its length a degenerated PMOS pair at 10 uA a side drives the integrator's
+       node y through the PMOS switch XMsz, and a branch joins the second stage (findings 28 and
+       30). XMsz's gate is held at VDD by a pull-up whose gate rests at vss, and the window's edges
+       move both through MIM capacitors, so no logic gate reaches the switch at DC, where a gate
+       driven by logic had made ngspice's Newton miss operating points with amb high
+       (doc/failures.rst).
+     - Own rows ambient_acquire (220 to 402 ns), ambient_acquire_low (176 to 284 ns),
+       ambient_acquire_mismatch (380 to 459 ns over 40 samples at slow_hot), ambient_wakeup (310 to 512 ns)
+       and ambient_wakeup_low (277 to 415 ns), every limit 1000 ns, from ``signoff sim signoff/mahlok.toml acquire wakeup --samples 40``. Fault window_polarity_inverted (the
+       window's gate and inverter exchange their outputs) fails ambient_acquire.
 
 The servo's acquisition window
 ------------------------------
 
 Findings 28 and 29 came from a review of the servo as built and of the first attempts at its
 acquisition window, findings 30 to 34 from a review of the plan for the window, the power-down
-state and the drawn servo, and finding 35 from a held-out mismatch run. The power-down repairs are
-in the servo as built. The window with the repairs of findings 28 and 30 met its rows in the top
-but stays a candidate block, spice/ambient_window.spice, because ngspice's Newton then missed
-operating points with amb high (doc/failures.rst). Findings 33 and 35 concern the drawn servo and
-its matching, and are not taken up yet.
+state and the drawn servo, and finding 35 from a held-out mismatch run. The power-down repairs and
+the window with the repairs of findings 28 and 30 are in the servo as built. Findings 33 and 35
+concern the drawn servo and its matching, and are not taken up yet.
 
 .. list-table::
    :header-rows: 1
@@ -420,16 +419,14 @@ its matching, and are not taken up yet.
      - Fix
      - Covered by
    * - 28
-     - The candidate window ran the second stage at about 40 uA whenever amb and en were high, so
+     - An earlier window ran the second stage at about 40 uA whenever amb and en were high, so
        every operating point with amb high was of another circuit, and stepping it back to 9 uA at
        the window's close would move y by about 55 mV.
      - Breaks the plan's "outside the window nothing changes"
-     - In the candidate: the second stage keeps 9 uA, and a branch at the densities of XMdp and XMl
-       (210/1 and 14/1 um) conducts whenever act is high and joins vc only while the window is
-       open. Not in the top.
-     - Acquire bench with the candidate in the top (``signoff sim`` at the four corners): 231 to
-       360 ns, 163 to 245 ns with rng high, handover_mv at most 2.1 mV. The rows stay on
-       signoff/pending.
+     - The second stage keeps 9 uA, and a branch at the densities of XMdp and XMl (210/1 and
+       14/1 um) conducts whenever act is high and joins vc only while the window is open.
+     - ambient_acquire and ambient_acquire_low (above, finding 21). Every row with amb high runs
+       the servo with the branch in place.
    * - 29
      - With en low, vc, y, nd, the header and the switches' inner nodes had no driver; 1 TOhm from
        every node to ground (rshunt) stood in for their leakage, and 25 of 40 dark wake-up samples
@@ -444,7 +441,7 @@ its matching, and are not taken up yet.
      - A source switch in the branch drops 15 to 30 mV at slow_cold, so y moves at the handover;
        the clamp sized for 9 uA lets vc pass the replica limit while the window is open.
      - Fails ambient_acquire
-     - In the candidate: the branch's devices sit on their rails and only their shared output is
+     - The branch's devices sit on their rails and only their shared output is
        switched to vc; a steered dump node was tried first and coupled 19 mV into y at the closing
        edge. The clamp gains a device for the branch's share, gated with the window.
      - Same runs as finding 28.
@@ -471,10 +468,10 @@ its matching, and are not taken up yet.
      - The integrator's tail divider restarts tens of microseconds after an enable, after the
        wake-up bench has stopped looking.
      - Hides a failure
-     - The wake-up runs with amb high last 100 us. The candidate also raises the divider's currents
-       while the window is open.
-     - ambient_wakeup and ambient_wakeup_low over 100 us (not settled at the end at any corner with
-       the servo as built, on signoff/pending; 262 to 490 ns with the candidate in the top).
+     - The wake-up runs with amb high last 100 us. No step leaves the 10 mV band there, so the divider is not
+       precharged: a precharge while the window was open made ngspice's transient fallback fail at
+       the hot corners (doc/failures.rst).
+     - ambient_wakeup and ambient_wakeup_low over 100 us runs (finding 21).
    * - 35
      - Sink and source part by up to 5.40% in 4 of 40 mismatch samples at fast_hot.
      - Misses ambient_match over mismatch

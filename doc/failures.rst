@@ -689,9 +689,88 @@ pivot tolerance, ideal resistors in place of the servo's rppd, stronger off-stat
 ramped transient fallback with a 0.1 us step did not remove them; the ramped fallback also gave
 outputs 20 mV from the Newton solution at tt.
 
-Not fixed: the window left the top again. spice/ambient_window.spice (subcircuit
-mahlok_ambient_window) holds it as it stood, with the findings of its review built in, and the
+Not fixed then: the window left the top again. spice/ambient_window.spice (subcircuit
+mahlok_ambient_window, removed once the window went into the top) held it as it stood, with the findings of its review built in, and the
 rows of the acquisition and of the wake-up with amb high stay on signoff/pending. The next attempt
 starts at the path into y: a window stage that reaches y through no device of its own, for example
 boost devices beside the pair and its mirror, switched at their sources, or the model evaluation
 that returns NaN once found.
+
+Charge into y through a capacitor
+---------------------------------
+
+A fifth attempt kept every device off y: the fast stage drove a node w that joins y through a
+10.5 pF MIM, w was held at vss in power-down and left floating after the window. In the acquire
+bench at tt (``signoff sim``) y fell about 0.35 V when the second stage biased itself after act
+rose, which took w to -0.3 V through the capacitor, and at the end of the window the loop wanted w
+below vss: the outputs were left parted the other way, and acquire_ns read 754 us against at most
+1000 ns. With y parked on vc for about 80 ns after the edge it read 377 us. The off currents of the devices on w, read
+in a development deck at fast and 125 C (outside the tree), are 13 to 55 nA for the NMOS and 1.4 to
+3 nA for the PMOS sizes the node needs, against the integrator's 1.5 nA, so a floating w would
+also have handed the acquired charge back within about 100 us.
+
+Not kept: the injection capacitor, the park delay and w left the netlist.
+
+Switch into y turned on by ngspice's stepping
+---------------------------------------------
+
+The Newton misses of the window in the top were traced with a battery of 72 operating points with
+amb high: the four corners, both ranges, 20, 40 and 55 uA of ambient and the corner's supply
+-20, 0 and +20 mV, each a development deck made from the acquire bench's configured netlist with the
+amb source held high and only ``op`` run (outside the tree). Gmin stepping failed in 3 of the 72 with
+the servo without a window, in 33 with the window, and in 2 with the window but XMsz's gate tied to
+vdd, so the window's only fault was the switch's gate: driven by logic, it sat low while ngspice
+stepped gmin or the sources, and the switch joined the fast stage to y. Removing the delay's
+regenerative pull-down XMdk brought the 33 down to 14; a stronger inverter on the gate gave 35, and
+a gate held by a capacitor and a weak pull-up 17 to 48.
+
+Fix: no logic gate reaches XMsz's gate at DC. Its gate gs is held at VDD by XMsr, whose own gate
+gp rests at vss, and the window's edges move both through MIM capacitors (winb to gs, win to gp).
+The battery then failed gmin stepping in 2 of 72, and in 1 of a second battery of 72 (10, 30 and
+50 uA, supply -30, +10 and +30 mV), against 3 and 1 without a window.
+
+Two further failures came up in the configured benches and were fixed on the way:
+
+- With the operating point forced through ngspice's transient fallback (``optran 0 0 0 1u 30m 0``
+  in the same development decks), 4 of 8 failed with "timestep too small" at slow_hot and fast_hot,
+  against 0 of 16 without a window. Without the window's tail precharge (XMq1 to XMq5) all 8
+  converged to the Newton solution. The wake-up rows with amb high met without it (below), so the
+  precharge that finding 34 allows where the 100 us wake-up run shows a step was not needed.
+- Without XMdk the window closed on a slow crossing of the delay's inverters, and one of 48 window
+  closings stopped ngspice's transient with "timestep too small" (a battery of wake-up runs with amb
+  high to 1.5 us, both presets, four corners, both ranges, supply -20, 0 and +20 mV, outside the
+  tree). XMdk is back at 0.3/4 um, pulling only towards the closed state: 0 of 128 closings stopped
+  in a second battery (25 and 55 uA, supply -30, -10, +10 and +30 mV), and the operating-point
+  batteries failed gmin stepping in 4 and 3 of 72. The forced transient fallback still failed in
+  1 of 8 with XMdk (tt, main range), so an operating point that needs the fallback with amb high
+  remains the weak spot of the window.
+
+Steps across the window's close
+-------------------------------
+
+In ``make signoff`` with the window in the top, 7 of the 40 mismatch samples of the acquire bench at
+slow_cold stopped with "timestep too small" about 0.8 us after amb rose, where the window closes:
+the bench's 5 us step limit let ngspice try long steps across the edge. The same deck of one of
+them ran through with a 5 ns limit, and with a breakpoint every 5 ns for 3 us after the edge.
+
+Fix: the acquire and overrange benches add those breakpoints from a source that drives nothing
+else. The wake-up bench gets them for its first 3 us, and its step limit with amb high went from
+10 ns to 100 ns for the rest of its 100 us. The acquire bench's runs went from 16 and 20 ms to 3 and
+7 ms, at least five of the integrator's time constants after the window's close, since the window
+leaves only a few mV to settle. ``signoff sim signoff/mahlok.toml acquire wakeup --samples 40`` then
+met every acquisition and wake-up row, the 40 samples at slow_hot included.
+
+ambient_acquire_mismatch moved from slow_cold to slow_hot: with the window the slowest of the four
+corners is slow_hot (402 against 321 ns in the main range, same run), where the fast stage's gm and
+the transconductors' Gx are lowest, while the servo without its window was slowest at slow_cold.
+
+A fault's sweep stopped on fallbacks
+------------------------------------
+
+In the same ``make signoff``, the fault check vb2_switch_on_vb2_loopbreak ran the loop-break bench
+at slow_cold with the patch applied for more than 27 minutes: sweep points of the broken circuit
+failed Newton, and each fell back to the bench's 30 ms transient operating point. The run was
+stopped there. The loop-break bench now sets the 30 ms fallback only with amb high, as the wake-up
+bench does, since a dark run settles within ngspice's own 10 us: the same deck then ran in 2 min 9 s,
+with four fallbacks.
+

@@ -27,7 +27,7 @@ AMBIENT_RUN = "tt_amb_1.0_iamb_4e-05_rng_{}"
 AMBIENT_CORNER = (100, 2e3)  # allowed high-pass corner, Hz
 ACQUIRE_EDGE = 1.001e-6  # amb rises in the acquire bench, seconds
 ACQUIRE_BAND = 10e-3  # settling band of the acquire bench, volts
-ACQUIRE_SHOWN = 10e-3  # time shown after amb rises, seconds
+ACQUIRE_SHOWN = 3e-6  # time shown after amb rises, seconds
 MID_BAND = 1e5  # the ac bench's reference frequency with amb high
 FOLLOW_MV = 10  # residual within which the ambient bench counts the servo as following
 SAMPLES = 40
@@ -306,12 +306,12 @@ def plot_acquire(words):
         settle = printed(log, "acquire_ns")
         finals = (printed(log, "final_outp_v"), printed(log, "final_outn_v"))
         shown = time < ACQUIRE_EDGE + ACQUIRE_SHOWN
-        after = (time[shown] - ACQUIRE_EDGE) * 1e3
+        after = (time[shown] - ACQUIRE_EDGE) * 1e6
         for trace, final, name, style in zip((outp, outn), finals, ("outp", "outn"), ("-", "--")):
             line, = axes.plot(after, trace[shown], linestyle=style, label=name)
             axes.axhspan(final - ACQUIRE_BAND, final + ACQUIRE_BAND, color=line.get_color(), alpha=0.15)
-        axes.axvline(settle * 1e-6, color="red", linestyle=":", linewidth=1, label=f"within 10 mV, {settle * 1e-6:.2f} ms")
-        finish_time_panel(axes, (-0.2, ACQUIRE_SHOWN * 1e3), "time after amb rises (ms)",
+        axes.axvline(settle * 1e-3, color="red", linestyle=":", linewidth=1, label=f"within 10 mV, {settle:.0f} ns")
+        finish_time_panel(axes, (-0.2, ACQUIRE_SHOWN * 1e6), "time after amb rises (us)",
                           f"{label}, bands: final value ±10 mV")
 
     finish_output_plot(plot, panels, words, "Acquisition of 40 uA of ambient current after amb rises, tt",

@@ -3,7 +3,7 @@
 Xbias ibias en enb nb pb vcmref vb2 vdd vss mahlok_bias
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 inp inn pb vdd vss mahlok_trimdac
 Xcore inp inn inp inn outp outn cm cm vb2 pb nb vcmref enb rng vdd vss mahlok_core
-Xamb outp outn inp inn amb en pb vdd vss mahlok_ambient
+Xamb outp outn inp inn amb en rng pb vdd vss mahlok_ambient
 
 * WIRE LOADS BETWEEN THE CELLS
 XCpb pb vss cparasitic c=30f

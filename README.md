@@ -29,6 +29,7 @@ the pulses reach the outputs.
     |                                                                            | outp,outn
     |   +------------------------------ mahlok_ambient (schematic) --------------v---+
     +---+ sink at inp, source at inn <-- vc <-- [integrator: NMOS pair, Miller Ci]   +--- amb, en, pb
+        | for 1 us after amb or en rises: [fast PMOS pair into y, branch onto vc]    +--- rng
         +------------------------------------------------------------------------------+
 ```
 
@@ -74,7 +75,7 @@ is not judged. The second range's rows, named with `_low`, run the same benches 
 | trim_span | at least 20 mV | extracted | 30.6 | 30.9 | 29.3 | 29.2 | met |
 | offset_trimmed | at most 3 mV | extracted | 0.530, worst of 40 samples | – | – | – | met |
 | supply_active | at most 1.2 mA | extracted | 0.803 | – | – | – | met |
-| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 1.22 | met |
+| supply_sleep (stretch) | at most 2 uA | extracted | – | – | – | 1.69 | met |
 | model_bandwidth | at most 10 % | model | 0.711 | 0.641 | 0.898 | 0.793 | met |
 | pulse_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.76 | 2.80 | 2.28 | met |
 | transimpedance_low | 1.875 to 3.125 kOhm | extracted | 2.50 | 2.73 | 2.79 | 2.28 | met |
@@ -123,40 +124,36 @@ the photodiode (the leakage row with amb low). The servo is a schematic in every
 
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| ambient_residual | within ±10 mV | servo schematic | -2.08 | -1.43 | -3.06 | 1.65 | met |
-| ambient_residual_low | within ±10 mV | servo schematic | -2.08 | -1.43 | -3.04 | 1.64 | met |
-| ambient_residual_mismatch | within ±10 mV, 40 samples | servo schematic | – | – | – | -0.887 to 4.52 | met |
-| ambient_corner | 100 to 2000 Hz | servo schematic | 928 | 673 | 472 | 1242 | met |
-| ambient_corner_low | 100 to 2000 Hz | servo schematic | 235 | 170 | 119 | 312 | met |
+| ambient_residual | within ±10 mV | servo schematic | -3.46 | -1.92 | -4.68 | -1.62 | met |
+| ambient_residual_low | within ±10 mV | servo schematic | -3.44 | -1.91 | -4.59 | -1.58 | met |
+| ambient_residual_mismatch | within ±10 mV, 40 samples | servo schematic | – | – | – | -6.46 to 0.485 | met |
+| ambient_corner | 100 to 2000 Hz | servo schematic | 920 | 654 | 461 | 1241 | met |
+| ambient_corner_low | 100 to 2000 Hz | servo schematic | 234 | 165 | 117 | 320 | met |
 | ambient_pulse | 7.5 to 12.5 kOhm | servo schematic | 9.92 | 10.8 | 11.1 | 9.09 | met |
 | ambient_pulse_low | 1.875 to 3.125 kOhm | servo schematic | 2.5 | 2.75 | 2.8 | 2.28 | met |
-| ambient_bandwidth | at least 10 MHz | servo schematic | 21.8 | 18.4 | 17 | 25.5 | met |
-| ambient_bandwidth_low | at least 10 MHz | servo schematic | 51.6 | 44.9 | 38.9 | 58.1 | met |
-| ambient_phase_margin_dm | at least 50 deg | servo schematic | 72.8 | 78.4 | 71.4 | 65.9 | met |
-| ambient_phase_margin_dm_low | at least 50 deg | servo schematic | 66.6 | 71.7 | 67.2 | 60.7 | met |
+| ambient_bandwidth | at least 10 MHz | servo schematic | 21.8 | 18.5 | 17 | 25.5 | met |
+| ambient_bandwidth_low | at least 10 MHz | servo schematic | 51.7 | 45 | 38.9 | 58.2 | met |
+| ambient_phase_margin_dm | at least 50 deg | servo schematic | 72.6 | 78.2 | 71.3 | 65.7 | met |
+| ambient_phase_margin_dm_low | at least 50 deg | servo schematic | 66.4 | 71.5 | 67 | 60.5 | met |
 | ambient_crossings | exactly 1 | servo schematic | 1 | 1 | 1 | 1 | met |
-| ambient_match | at most 5 % | servo schematic | 1.21 | 1.3 | 2.97 | 4.02 | met |
+| ambient_match | at most 5 % | servo schematic | 1.19 | 1.27 | 2.96 | 3.78 | met |
 | ambient_leakage | at most 20 nA | servo schematic | – | – | – | 0.0448 | met |
-| ambient_noise | at most 20 nA | servo schematic | 14.4 (27 C), 16.0 (125 C) | – | – | – | met |
-| ambient_range | at most 1000 ns | servo schematic | 2.03 | 1.88 | 2.3 | 8.5 | met |
-| ambient_supply | at most 1.2 mA | servo schematic | 0.913 | – | – | – | met |
-| ambient_acquire | at most 1000 ns | servo schematic | 1.07 ms | 1.92 ms | 1.90 ms | 0.62 ms | missed, pending |
-| ambient_acquire_low | at most 1000 ns | servo schematic | 1.32 ms | 2.09 ms | 2.61 ms | 0.83 ms | missed, pending |
-| ambient_acquire_mismatch | at most 1000 ns, 40 samples | servo schematic | – | 1.60 to 2.37 ms | – | – | missed, pending |
-| ambient_wakeup | at most 1000 ns | servo schematic | 100 us | 100 us | 100 us | 100 us | missed, pending (not settled at the end of the bench's 100 us) |
-| ambient_wakeup_low | at most 1000 ns | servo schematic | 100 us | 100 us | 100 us | 100 us | missed, pending (not settled at the end of the bench's 100 us) |
+| ambient_noise | at most 20 nA | servo schematic | 14.5 (27 C), 16.1 (125 C) | – | – | – | met |
+| ambient_range | at most 1000 ns | servo schematic | 2.15 | 2.02 | 2.29 | 9.49 | met |
+| ambient_supply | at most 1.2 mA | servo schematic | 0.959 | – | – | – | met |
+| ambient_acquire | at most 1000 ns | servo schematic | 246 | 321 | 402 | 220 | met |
+| ambient_acquire_low | at most 1000 ns | servo schematic | 181 | 200 | 284 | 176 | met |
+| ambient_acquire_mismatch | at most 1000 ns, 40 samples | servo schematic | – | – | 380 to 459 | – | met |
+| ambient_wakeup | at most 1000 ns | servo schematic | 360 | 450 | 512 | 310 | met |
+| ambient_wakeup_low | at most 1000 ns | servo schematic | 316 | 346 | 415 | 277 | met |
 
 The residual is the differential output with no pulse. ambient_match takes the sink against the
 source from 10 uA up to the servo's maximum (56 uA at slow_cold, beyond the bench's 60 uA at the
-other corners). After amb rises, the servo needs milliseconds to acquire the ambient, and after an
-enable with amb high the outputs have not settled by the end of the wakeup bench's 100 us: the five
-rows of acquisition and wake-up with amb high are not met and stand on signoff/pending. An
-acquisition window drawn up as a candidate block, spice/ambient_window.spice, met them at the four
-corners (163 to 490 ns, `signoff sim` with the block in the top, three cells extracted), but
-ngspice's Newton then missed about one operating point in five with amb high and its transient
-fallback stopped at slow_cold, so it is not in the top (doc/failures.rst). In power-down every inner
-node of the servo is held at a rail, and the simulations need no shunt resistance from every node to
-ground.
+other corners). For about 1 us after amb or en rises, an acquisition window joins a fast stage to
+the integrator and a branch to its second stage, so the servo acquires the ambient within the
+window (ambient_acquire rows) and an enable with amb high settles as fast (ambient_wakeup rows),
+where the integrator alone would take milliseconds. In power-down every inner node of the servo is
+held at a rail, and the simulations need no shunt resistance from every node to ground.
 
 The trimmed offset of the second range keeps the code that the production trim picked in the main
 range at 27 C. The second-range rows at fast_hot over mismatch use the operating bench at 80 uA.
@@ -207,14 +204,15 @@ full-scale side is 22.99 to 25.12 mV, against the design's 22 mV.
 The short benches were also run outside CI at six crossings of the ranges (slow MOS with fast
 passives, fast MOS with slow passives, fast and hot at 1.08 V, sf and fs cold, fs hot at 1.32 V),
 in both ranges with the three cells drawn. doc/crossings.rst holds every figure, written by
-`make crossings`. Every row that ran there was met, except the stretch row wakeup_150 (134 to
-197 ns) and the five rows of acquisition and wake-up with amb high that stand on signoff/pending.
+`make crossings`, which ran before the acquisition window went into the top and was not run again
+since. Every row that ran there was met then, except the stretch row wakeup_150 (134 to 197 ns) and
+the five rows of acquisition and wake-up with amb high, which the servo without its window missed.
 The servo's corner reaches 1860 Hz at fast MOS, slow passives, -40 C and 1.32 V, against 2000 Hz. The trim span's thinnest point is recorded by `make span-record`, above.
 
 The configurations of the core, the bias block and the trim DAC end in SIGNOFF PASS, and that of the
-whole front end in SIGNOFF OPEN: signoff/pending, which `make test` prints, holds its five rows of
-acquisition and wake-up with amb high, and the drawn servo, whose locked limits
-(signoff/ambient.limits.toml) no configuration includes until the servo is drawn.
+whole front end in SIGNOFF OPEN: signoff/pending, which `make test` prints, holds the drawn servo,
+whose locked limits (signoff/ambient.limits.toml) no configuration includes until the servo is
+drawn.
 
 ## Faults
 
@@ -225,6 +223,7 @@ acquisition and wake-up with amb high, and the drawn servo, whose locked limits
 | rf_at_half_length | signoff/mahlok.toml | both feedback resistors written and drawn at 19.15 um for 38.3 um (tests/faults/rf_at_half_length.patch), the GDS rebuilt by `make gds` | model_transimpedance |
 | range_resistor_to_own_side | signoff/mahlok.toml | each range resistor written and drawn to the summing node of its own side, so the second range feeds back positively (tests/faults/range_resistor_to_own_side.patch), the GDS rebuilt by `make gds` | transimpedance_low |
 | ambient_pins_swapped | signoff/mahlok.toml | the servo's summing-node pins exchanged in the top, so the sink draws from inn and the source feeds inp and the servo's feedback turns positive (tests/faults/ambient_pins_swapped.patch) | ambient_residual |
+| window_polarity_inverted | signoff/mahlok.toml | the acquisition window's gate and its inverter exchange their outputs, so the fast stage is off at the edge of amb and joins y only after the window (tests/faults/window_polarity_inverted.patch) | ambient_acquire |
 | input_pair_gated_from_one_side | signoff/core.toml | input device M2 gated from gp in the layout script (tests/faults/input_pair_gated_from_one_side.patch), the GDS rebuilt by `make gds` | lvs |
 | dac_unit_on_wrong_bit | signoff/trimdac.toml | one unit of bit 2 drawn on bit 3 in the DAC's array map (tests/faults/dac_unit_on_wrong_bit.patch), the GDS rebuilt by `make gds` | lvs |
 
@@ -268,8 +267,8 @@ runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second
 
 | folder | contents |
 |---|---|
-| spice/ | the six leaf cells, mahlok_core and mahlok, and the candidate servo with an acquisition window (ambient_window.spice), which no deck includes |
-| benches/ | ngspice decks: pulse, dc, ac, loopbreak, stb, wakeup, noise, supply, operating, range |
+| spice/ | the seven leaf cells (ota, feedback, cmfb, antilock, bias, trimdac, ambient), mahlok_core and mahlok |
+| benches/ | ngspice decks: pulse, dc, ac, loopbreak, stb, wakeup, noise, supply, operating, range, rangeswitch, ambient, acquire, overrange |
 | mahlok/ | loop-break analyser, Tian loop-gain analysis, the ngspice driver that the command benches share, production trim (search, verification, offsets-file reader) and the trim command bench, the Python model, its block runs and command bench, and the model records |
 | layout/ | the layout scripts of the three cells and the drawing primitives they share (drawing.py), the Magic script for the LEF abstracts, the picture script and the project's own rule script |
 | crossings/ | the runs at the crossings of the ranges |
