@@ -141,20 +141,20 @@ three extracted cells.
      - Run
    * - ambient_residual
      - rng low
-     - -2.083
-     - -1.432
-     - -3.061
-     - 1.645
+     - -3.463
+     - -1.925
+     - -4.684
+     - -1.621
      - mV
      - at least -10, at most 10
      - servo schematic, three cells extracted
      - dc bench, signoff run signoff/mahlok.toml
    * - ambient_residual_low
      - rng high
-     - -2.079
-     - -1.427
-     - -3.04
-     - 1.636
+     - -3.441
+     - -1.91
+     - -4.594
+     - -1.585
      - mV
      - at least -10, at most 10
      - servo schematic, three cells extracted
@@ -164,16 +164,16 @@ three extracted cells.
      - –
      - –
      - –
-     - -0.8872 to 4.523 (40 runs)
+     - -6.461 to 0.4846 (40 runs)
      - mV
      - at least -10, at most 10
      - servo schematic, three cells extracted
      - dc bench, signoff run signoff/mahlok.toml
    * - ambient_corner
      - rng low
-     - 927.9
-     - 672.8
-     - 471.8
+     - 919.6
+     - 654
+     - 461.1
      - 1242
      - Hz
      - at least 100, at most 2000
@@ -181,10 +181,10 @@ three extracted cells.
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_corner_low
      - rng high
-     - 234.7
-     - 170
-     - 118.9
-     - 312.5
+     - 233.9
+     - 165.2
+     - 116.9
+     - 319.6
      - Hz
      - at least 100, at most 2000
      - servo schematic, three cells extracted
@@ -204,47 +204,47 @@ three extracted cells.
      - 2.497
      - 2.755
      - 2.796
-     - 2.28
+     - 2.281
      - kOhm
      - at least 1.875, at most 3.125
      - servo schematic, three cells extracted
      - pulse bench, signoff run signoff/mahlok.toml
    * - ambient_bandwidth
      - rng low
-     - 21.81
-     - 18.44
-     - 17.02
-     - 25.46
+     - 21.84
+     - 18.46
+     - 17.04
+     - 25.5
      - MHz
      - at least 10
      - servo schematic, three cells extracted
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_bandwidth_low
      - rng high
-     - 51.62
-     - 44.87
-     - 38.85
-     - 58.1
+     - 51.72
+     - 44.96
+     - 38.9
+     - 58.2
      - MHz
      - at least 10
      - servo schematic, three cells extracted
      - ac bench, signoff run signoff/mahlok.toml
    * - ambient_phase_margin_dm
      - rng low
-     - 72.79
-     - 78.36
-     - 71.42
-     - 65.88
+     - 72.64
+     - 78.21
+     - 71.28
+     - 65.72
      - deg
      - at least 50
      - servo schematic, three cells extracted
      - stb bench, signoff run signoff/mahlok.toml
    * - ambient_phase_margin_dm_low
      - rng high
-     - 66.6
-     - 71.74
-     - 67.19
-     - 60.69
+     - 66.4
+     - 71.55
+     - 67.02
+     - 60.48
      - deg
      - at least 50
      - servo schematic, three cells extracted
@@ -261,10 +261,10 @@ three extracted cells.
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - ambient_match
      - rng low
-     - 1.207
-     - 1.297
-     - 2.968
-     - 4.019
+     - 1.187
+     - 1.268
+     - 2.955
+     - 3.777
      - %
      - at most 5
      - servo schematic, three cells extracted
@@ -281,7 +281,7 @@ three extracted cells.
      - ambient bench, signoff run signoff/mahlok.toml
    * - ambient_noise
      - rng low
-     - 14.37 at 27 C, 15.95 at 125 C
+     - 14.52 at 27 C, 16.09 at 125 C
      - –
      - –
      - –
@@ -291,17 +291,17 @@ three extracted cells.
      - noise bench, signoff run signoff/mahlok.toml
    * - ambient_range
      - rng low
-     - 2.033
-     - 1.878
-     - 2.3
-     - 8.499
+     - 2.146
+     - 2.017
+     - 2.285
+     - 9.486
      - ns
      - at most 1000
      - servo schematic, three cells extracted
      - range bench, signoff run signoff/mahlok.toml
    * - ambient_supply
      - rng low
-     - 0.9128
+     - 0.9586
      - –
      - –
      - –
@@ -311,20 +311,20 @@ three extracted cells.
      - supply bench, signoff run signoff/mahlok.toml
    * - ambient_acquire
      - rng low
-     - 1.074e+06
-     - 1.917e+06
-     - 1.897e+06
-     - 6.163e+05
+     - 246.2
+     - 321.2
+     - 402.5
+     - 220
      - ns
      - at most 1000
      - servo schematic, three cells extracted
      - acquire bench, signoff run signoff/mahlok.toml
    * - ambient_acquire_low
      - rng high
-     - 1.318e+06
-     - 2.093e+06
-     - 2.613e+06
-     - 8.296e+05
+     - 181.2
+     - 199.5
+     - 284.3
+     - 176.4
      - ns
      - at most 1000
      - servo schematic, three cells extracted
@@ -332,8 +332,8 @@ three extracted cells.
    * - ambient_acquire_mismatch
      - rng low
      - –
-     - 1.602e+06 to 2.368e+06 (40 runs)
      - –
+     - 380.2 to 459 (40 runs)
      - –
      - ns
      - at most 1000
@@ -341,20 +341,20 @@ three extracted cells.
      - acquire bench, signoff run signoff/mahlok.toml
    * - ambient_wakeup
      - rng low
-     - 1e+05
-     - 1e+05
-     - 1e+05
-     - 1e+05
+     - 360.4
+     - 450
+     - 511.9
+     - 310
      - ns
      - at most 1000
      - servo schematic, three cells extracted
      - wakeup bench, signoff run signoff/mahlok.toml
    * - ambient_wakeup_low
      - rng high
-     - 1e+05
-     - 1e+05
-     - 1e+05
-     - 1e+05
+     - 316.1
+     - 346.5
+     - 415
+     - 277.2
      - ns
      - at most 1000
      - servo schematic, three cells extracted
@@ -430,7 +430,7 @@ schematic, in every run):
      - ambient_range, the range bench, ``make signoff``
    * - ambient current above the servo's maximum (80 uA for 10 ms) falls back to 40 uA
      - 0.65 to 4.64 ms
-     - recover_us of the overrange bench, ``make ambient-overrange``, outside CI (648, 2649, 4639 and 3307 us at
+     - recover_us of the overrange bench, the four ``signoff sim`` runs of ``make ambient-overrange``, outside CI (648, 2649, 4639 and 3307 us at
        fast_hot, tt, slow_cold and slow_hot); amb rises 1 us into the run with 80 uA present,
        the window takes the servo to its limit, and the ambient falls to 40 uA 10 ms later while act
        stays high, so no window opens and the integrator alone brings the servo back from its limit
@@ -537,7 +537,9 @@ off, as a schematic), from the
 core's schematic (the operating bench, which reaches inner devices, with the drawn bias block and
 trim DAC), or from the Python model. Every figure was made by ``make signoff``, the sign-off run of
 the four configurations, and the table is written from its results by doc/characteristics.py
-(``make characteristics``). The rows of the ambient-light servo are in their own table, in section Ambient light.
+(``make characteristics``). The tables were last written from the results of the clean-clone CI
+run (``make test``, the same four ``signoff run`` calls) of the commit that put the acquisition
+window in the top. The rows of the ambient-light servo are in their own table, in section Ambient light.
 
 .. BEGIN CHARACTERISTICS: written by doc/characteristics.py from the last make signoff; edit the script, not the table
 
@@ -588,12 +590,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - pulse bench, signoff run signoff/mahlok.toml
    * - -3 dB bandwidth
      - 0.5 pF on each output; tt, slow_cold, slow_hot, fast_hot
-     - 17.27
-     - 22.03
-     - 25.77
-     - 39.51
-     - 52.1
-     - 58.64
+     - 17.29
+     - 22.05
+     - 25.81
+     - 39.58
+     - 52.2
+     - 58.75
      - MHz
      - at least 10
      - at least 10
@@ -601,12 +603,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - ac bench, signoff run signoff/mahlok.toml
    * - Phase margin, differential loop
      - Tian's method, antiphase probes; tt, slow_cold, slow_hot, fast_hot
-     - 65.77
-     - 72.75
-     - 78.4
-     - 60.66
-     - 66.62
-     - 71.87
+     - 65.61
+     - 72.61
+     - 78.27
+     - 60.44
+     - 66.43
+     - 71.69
      - deg
      - at least 50
      - at least 50
@@ -614,12 +616,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - stb bench, signoff run signoff/mahlok.toml
    * - Phase margin, common-mode loop
      - Tian's method, probe at cmo/cmg; tt, slow_cold, slow_hot, fast_hot
-     - 60.66
-     - 65.11
-     - 67.26
-     - 60.18
-     - 64.63
-     - 66.61
+     - 60.55
+     - 65.01
+     - 67.17
+     - 60.06
+     - 64.53
+     - 66.53
      - deg
      - at least 45
      - at least 45
@@ -679,9 +681,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - vcmref shift in the bare sweep
      - core's vb2 pin at VDD; tt, slow_cold, slow_hot, fast_hot
-     - 8.309e-10
-     - 8.309e-10
-     - 3.026e-08
+     - 4.556e-09
+     - 5.316e-08
+     - 5.316e-08
      - –
      - –
      - –
@@ -692,12 +694,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - loopbreak bench, signoff run signoff/mahlok.toml
    * - Wake-up to 5 mV
      - outputs preset to either rail; tt, slow_cold, slow_hot, fast_hot, 40 mismatch runs at slow_cold; tt, slow_cold, slow_hot, fast_hot (rng high)
-     - 142.8
-     - 172.1
-     - 224
-     - 141.4
-     - 170.4
-     - 213.3
+     - 143.5
+     - 172.5
+     - 224.5
+     - 142.5
+     - 170.7
+     - 213.5
      - ns
      - at most 1000; at most 150 (stretch); at most 300 (stretch)
      - at most 1000
@@ -718,9 +720,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Preset distance from its rail
      - at the enable edge; tt, slow_cold, slow_hot, fast_hot
-     - 6.719e-05
-     - 0.19
-     - 28.66
+     - 6.567e-05
+     - 0.18
+     - 27.99
      - –
      - –
      - –
@@ -731,9 +733,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - wakeup bench, signoff run signoff/mahlok.toml
    * - Range change to 5 mV
      - 10 uA DC, rng low to high and back; tt, slow_cold, slow_hot, fast_hot
-     - 18.25
-     - 19.66
-     - 25.1
+     - 18.18
+     - 19.64
+     - 25.38
      - –
      - –
      - –
@@ -746,7 +748,7 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - 1 kHz to 10 MHz, full-scale trim, .noise estimate; tt at 27 and 125 C
      - 6.384
      - 6.384
-     - 7.316
+     - 7.315
      - 16.29
      - 16.29
      - 19.3
@@ -822,9 +824,9 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - supply bench, signoff run signoff/mahlok.toml
    * - Power-down supply current
      - en low; fast_hot
-     - 1.221
-     - 1.221
-     - 1.221
+     - 1.692
+     - 1.692
+     - 1.692
      - –
      - –
      - –
@@ -874,12 +876,12 @@ The rng low columns give the 10 kOhm range and the rng high columns the 2.5 kOhm
      - operating bench, signoff run signoff/mahlok.toml
    * - Model bandwidth error
      - Python model against the transistors; tt, slow_cold, slow_hot, fast_hot
-     - 0.694
-     - 0.742
-     - 0.951
-     - 0.29
-     - 0.815
-     - 1.115
+     - 0.605
+     - 0.626
+     - 0.837
+     - 0.467
+     - 1.011
+     - 1.304
      - %
      - at most 10
      - at most 10
@@ -928,24 +930,24 @@ The model bench prints the Python model's figures beside the whole front end's a
    * - -3 dB bandwidth
      - rng low
      - MHz
-     - 22.19 (22.03)
-     - 18.72 (18.6)
-     - 17.44 (17.27)
-     - 25.98 (25.77)
+     - 22.19 (22.05)
+     - 18.72 (18.61)
+     - 17.44 (17.29)
+     - 25.98 (25.81)
    * - -3 dB bandwidth
      - rng high
      - MHz
-     - 51.67 (52.1)
-     - 45.17 (45.3)
-     - 39.39 (39.51)
-     - 57.99 (58.64)
+     - 51.67 (52.2)
+     - 45.17 (45.38)
+     - 39.39 (39.58)
+     - 57.99 (58.75)
    * - Input-referred noise, rms
      - rng low
      - nA
      - 6.364 (6.382)
-     - 5.891 (5.887)
+     - 5.891 (5.886)
      - 7.156 (7.225)
-     - 7.584 (7.624)
+     - 7.584 (7.623)
    * - Input-referred noise, rms
      - rng high
      - nA
@@ -1000,20 +1002,20 @@ Each drawn cell also has a configuration of its own, which runs DRC, LVS and ext
    * - mahlok_bias
      - 2,251 um2
      - wakeup_drawn
-     - 166.6
-     - 204.1
-     - 176.2
-     - 139.2
+     - 166.5
+     - 205.1
+     - 176.5
+     - 139.5
      - ns
      - at most 1000
      - wakeup bench, signoff run signoff/bias.toml
    * - mahlok_core
      - 26,327 um2
      - bandwidth_drawn
-     - 22.03
-     - 18.59
-     - 17.28
-     - 25.8
+     - 22.05
+     - 18.6
+     - 17.3
+     - 25.84
      - MHz
      - at least 10
      - ac bench, signoff run signoff/core.toml

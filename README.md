@@ -120,7 +120,10 @@ the corners where they are worst:
 | wakeup_150 (stretch) | at most 150 ns | extracted | 172 | 214 | 182 | 143 | missed at three corners, gates nothing |
 
 The ambient-light servo has its own rows, run with amb high and 40 uA of DC ambient current beside
-the photodiode (the leakage row with amb low). The servo is a schematic in every run:
+the photodiode (the leakage row with amb low). The servo is a schematic in every run. The rows of
+acquisition and wake-up with amb high come from `signoff sim signoff/mahlok.toml acquire wakeup
+--samples 40` after the benches' last change, the others from `make signoff` with the same netlist;
+the clean-clone CI run of that commit gave the same figures:
 
 | row | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -256,10 +259,14 @@ on signoff/pending.
 The targets that draw plots need matplotlib, so run them with the virtual environment that
 .ci/run builds (`make plots PYTHON=build/venv/bin/python`). `make test` is the test command;
 .ci/run installs what the flow uses, sets up a virtual environment from requirements.txt and calls
-it. The whole of CI took 35 min 20 s on 8 cores, in a clean clone with an empty HOME and a
-read-only copy of the locked limits beside it, which signoff compared; that is over the 30 minutes
-that CI is meant to stay within. In that run the front end's rows took 1138 s and its five fault
-checks 924 s; the rest was the three drawn cells, pytest and the rule script. One bench at one corner
+it. The whole of CI took 39 min 51 s on 8 cores, in a clean clone of the commit that put the
+acquisition window in the top, with an empty HOME and a read-only copy of the locked limits beside
+it, which signoff compared; every configuration ended in SIGNOFF PASS. That is over the 30 minutes
+that CI is meant to stay within. In that run the front end's rows took 1979 s and its six fault
+checks 315 s; the rest was the three drawn cells, pytest and the rule script. Of the front end's
+runs, the wakeup bench took the most simulation time (5880 s over 96 runs, most of them the 80
+dark mismatch samples), then loopbreak (1958 s), operating (1418 s) and acquire (1210 s).
+One bench at one corner
 runs with `signoff sim signoff/mahlok.toml BENCH --corner tt`, and in the second range with
 `--at rng=1` added.
 
