@@ -1226,8 +1226,9 @@ What is not covered
   to 30 ms, so that the servo settles in it where Newton misses. In ``make signoff`` with the window
   in the top, the ambient bench reaches three of its operating points at slow_cold and slow_hot by
   that fallback, the dc bench one of its 40 samples with amb high at fast_hot, and 5 of the 40 dark
-  wake-up samples at slow_cold reach their enabled reference by ngspice's own 10 us fallback; each
-  converged there. With the operating point forced through the 30 ms fallback, 1 of 8 development
+  wake-up samples at slow_cold reach the power-down operating point of their second preset run by
+  ngspice's own 10 us fallback, where four of the servo's inner nodes have no driver with en low
+  (doc/failures.rst, not fixed); each converged there (clean-clone CI run). With the operating point forced through the 30 ms fallback, 1 of 8 development
   decks with amb high stopped with "timestep too small", against none of 16 without the window, so
   a run whose Newton misses with amb high can still stop there (doc/failures.rst).
 - Nothing measures the current into the integrator's node y on its own. The plan's budget there is

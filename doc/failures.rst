@@ -774,3 +774,20 @@ stopped there. The loop-break bench now sets the 30 ms fallback only with amb hi
 bench does, since a dark run settles within ngspice's own 10 us: the same deck then ran in 2 min 9 s,
 with four fallbacks.
 
+Power-down operating points by the transient fallback
+-----------------------------------------------------
+
+In the clean-clone CI run with the window in the top, 5 of the 40 dark wake-up samples at slow_cold
+reached an operating point only by ngspice's 10 us transient fallback (3 of 40 before the window),
+each at the power-down operating point of its second preset run, where en is low. In power-down
+four inner nodes of the servo sit between off devices with nothing driving them: dsk and dsr, the
+switches' inner nodes, which rest in their off stacks by design (finding 32); sl, under XMl and the
+branch's sink with the footer XMlf off; and dcs, new with the window, between the delay's mirror
+XMdc (gate d1, off with the divider) and its switch XMdf (gate act). The other three fallback runs
+of that CI run have amb high and no such node (the ambient bench at slow_cold and slow_hot, one dc
+sample at fast_hot); all eight converged.
+
+Not fixed: a defined state for dcs and sl (for example the delay's switch on the dly side, so that
+dcs stays on the mirror) was not made or run, since there was no time left for the clean-clone run
+that any change of the servo needs. The runs are named in the datasheet's list of what is not covered.
+

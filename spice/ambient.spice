@@ -175,6 +175,6 @@ XMsz y gs z vdd sg13_lv_pmos w=1u l=0.13u
 XCg winb gs cap_cmim w=25.8u l=25.8u                    ; 1 pF, twenty times gs's other capacitance: the edge takes gs to within 50 mV of vss
 XMsr gs gp vdd vdd sg13_lv_pmos w=0.3u l=1u             ; strong enough to hold gs at VDD while the window is closed
 XCp win gp cap_cmim w=14u l=14u                         ; 0.3 pF, takes gp to about VDD, so XMsr stays off for the window
-XMsp gp d1 vss vss sg13_lv_nmos w=0.3u l=40u            ; about 2 nA from the divider's first mirror, which the window does not precharge: rests gp at vss against XMsr's gate leakage
+XMsp gp d1 vss vss sg13_lv_nmos w=0.3u l=40u            ; about 2 nA from the divider's first mirror: rests gp at vss against XMsr's gate leakage
 XMsq gp actb vss vss sg13_lv_nmos w=0.3u l=1u           ; holds gp at vss in power-down, where the divider is off
 .ends mahlok_ambient
