@@ -477,6 +477,12 @@ concern the drawn servo and its matching, and are not taken up yet.
      - Misses ambient_match over mismatch
      - Not yet.
      - None yet.
+   * - 36
+     - No window opens when en and amb rise with the supply; a pulse inside the window is taken
+       for ambient; the dark residual leaves ±10 mV at fast_hot over mismatch.
+     - Documents claimed more
+     - Datasheet and README state it.
+     - None.
 
 Minor points
 ------------
