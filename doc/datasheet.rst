@@ -81,13 +81,15 @@ With amb and en both high, the ambient-light servo ``mahlok_ambient`` (spice/amb
 integrates the differential output and returns a DC current to the inputs: an NMOS sink takes it
 from inp and an equal PMOS source returns it to inn. With 40 uA of ambient current the outputs rest
 within a few mV of zero (table below). With little or no ambient the sink and source rest at their
-floor, so the residual is larger, and at fast_hot over mismatch it leaves the ±10 mV window. With
-amb high the servo, not the trim, sets the output's DC level, so the trimmed offset of the
-characteristics holds with amb low. The pulses pass above the servo's high-pass corner. With
-amb low the servo is off and the front end passes DC as before, which an encoder needs at
-standstill. The servo stays a schematic beside the three drawn cells. Drawn, it would take about
-14,000 um2: 12,545 um2 of MIM plates for Ci and Cf, with its 1,300 um2 of gate area and 200 um2 of
-rppd laid under them.
+floor, so the residual is larger: with no ambient current it is -2.45 to -8.86 mV over the four
+corners and -12.6 to -7.60 mV over 40 mismatch samples at fast_hot, 6 of them outside the ±10 mV
+window (residual_mv of the dc bench, ``signoff sim signoff/mahlok.toml dc --at amb=1 --at iamb=0
+--samples 40``, three cells extracted, servo schematic). With amb high the servo, not the trim, sets
+the output's DC level, so the trimmed offset of the characteristics holds with amb low. The pulses
+pass above the servo's high-pass corner. With amb low the servo is off and the front end passes DC
+as before, which an encoder needs at standstill. The servo stays a schematic beside the three drawn
+cells. Drawn, it would take about 14,000 um2: 12,545 um2 of MIM plates for Ci and Cf, with its 1,300
+um2 of gate area and 200 um2 of rppd laid under them.
 
 The integrator is an NMOS pair in weak inversion with its gates on outp and outn, about 1.5 nA a
 side at tt and 0.9 to 2.6 nA over the corners (gm near 40 nS; operating points of a development
@@ -380,35 +382,39 @@ range the same bench gave 21.9 and 25.3 nA before the servo's power-down repairs
 signoff/mahlok.toml noise --corner tt --at amb=1 --at iamb=4e-5 --at rng=1 --at temp=27,125``, not
 run again since), within the second range's own 40 nA but held by no row with the servo on.
 
-Left to itself the integrator's 1.5 nA tail would slew vc at about 0.2 V per ms, so the servo
-would take milliseconds to acquire after every enable and every rise of amb. An acquisition window
-therefore opens for about 1 us whenever amb or en rises with the supply up, the other being high:
-a unit current of the tail divider empties 2 pF (dly) to an inverter's threshold, and dly is held at VDD
-while act is low, so every edge gets a full window, an enable after a short sleep too. When en and
-amb rise with the supply, for example both tied high, no window opens and the servo acquires on
-its integrator alone, in milliseconds, far beyond the 1 us of the other transitions. en or amb
-must therefore rise after the supply has settled. For the
-window's length a PMOS pair with source degeneration, at 10 uA a side, drives the integrator's node
-y through a narrow PMOS switch, about 100 uS in the main range and four times that in the second,
-so the window's loop crosses near 2 MHz in both ranges, below the fast loop's 17 MHz. A branch at
-the densities of the second stage's devices conducts whenever act is high and joins vc only while
-the window is open, so the second stage's current and y's voltage are the same on both sides of
-the window's closing edge. No logic gate reaches the switch into y at DC: its gate is held at VDD
-by a pull-up whose own gate rests at vss, and the window's edges move both through MIM capacitors.
-A gate driven by logic sat low while ngspice stepped gmin or the sources, and Newton then missed
-operating points with amb high (doc/failures.rst).
+Left to itself the integrator's 1.5 nA tail would slew vc at about 0.2 V per ms, so the servo would
+take milliseconds to acquire after every enable and every rise of amb. An acquisition window
+therefore opens for about 1 us (figures below) whenever amb or en rises with the supply up, the
+other being high: a unit current of the tail divider empties 2 pF (dly) to an inverter's threshold,
+and dly is held at VDD while act is low, so every edge gets a full window, an enable after a short
+sleep too. When en and amb rise with the supply, for example both tied high, no window opens and the
+servo acquires on its integrator alone, in milliseconds, far beyond the 1 us of the other
+transitions. en or amb must therefore rise after the supply has settled. For the window's length a
+PMOS pair with source degeneration, at 10 uA a side, drives the integrator's node y through a narrow
+PMOS switch, about 100 uS in the main range and four times that in the second, so the window's loop
+crosses near 2 MHz in both ranges, below the fast loop's 17 MHz. A branch at the densities of the
+second stage's devices conducts whenever act is high and joins vc only while the window is open, so
+the second stage's current and y's voltage are the same on both sides of the window's closing edge.
+No logic gate reaches the switch into y at DC: its gate is held at VDD by a pull-up whose own gate
+rests at vss, and the window's edges move both through MIM capacitors. A gate driven by logic sat
+low while ngspice stepped gmin or the sources, and Newton then missed operating points with amb high
+(doc/failures.rst).
 
-After amb rises with 40 uA present, both outputs come within 10 mV of their final value 220 to 402 ns
-later over the four corners, and 176 to 284 ns later in the second range, 380 to 459 ns over 40
+After amb rises with 40 uA present, both outputs come within 10 mV of their final value 220 to 402
+ns later over the four corners, and 176 to 284 ns later in the second range, 380 to 459 ns over 40
 mismatch samples at slow_hot, the slowest corner (acquire_ns of the acquire bench, rows
-ambient_acquire, ambient_acquire_low and ambient_acquire_mismatch, ``signoff sim
-signoff/mahlok.toml acquire wakeup --samples 40``, three cells extracted, servo schematic). After an enable with amb high, from either rail, they settle within 310 to 512 ns
-(277 to 415 ns with rng high) and stay within 10 mV of the enabled operating point to the end of the
-bench's 100 us, past the restart of the integrator's tail (ambient_wakeup and ambient_wakeup_low,
-wakeup bench, same run). With amb high, a pulse must wait until the window has closed, about 1 us
-after en or amb rises: the servo takes a pulse inside the window for ambient light, and the outputs
-then carry its error for milliseconds. The plot shows both outputs at tt after amb rises in both
-ranges (``python3 doc/plots.py``, acquire bench at tt, three cells extracted, servo schematic).
+ambient_acquire, ambient_acquire_low and ambient_acquire_mismatch, ``signoff sim signoff/mahlok.toml
+acquire wakeup --samples 40``, three cells extracted, servo schematic). After an enable with amb
+high, from either rail, they settle within 310 to 512 ns (277 to 415 ns with rng high) and stay
+within 10 mV of the enabled operating point to the end of the bench's 100 us, past the restart of
+the integrator's tail (ambient_wakeup and ambient_wakeup_low, wakeup bench, same run). With amb
+high, a pulse must wait until the window has closed, 0.90 to 1.16 us after amb rises and 0.99 to
+1.23 us after en rises over the four corners (the window's output at half VDD in the acquire and
+wakeup decks of the clean-clone CI run, run again with that node saved, development runs outside the
+tree, three cells extracted, servo schematic): the servo takes a pulse inside the window for ambient
+light, and the outputs then carry its error for milliseconds. The plot shows both outputs at tt
+after amb rises in both ranges (``python3 doc/plots.py``, acquire bench at tt, three cells
+extracted, servo schematic).
 
 .. image:: plot_acquire.png
    :width: 100%
@@ -424,8 +430,8 @@ schematic, in every run):
      - Figure and run
    * - power-up with en and amb high
      - milliseconds, no window opens
-     - fails the 1 us of the other transitions, in words: dly starts at 0 V when act rises with
-       the supply, so the window stays closed and the integrator alone acquires
+     - fails the 1 us of the other transitions: dly starts at 0 V when act rises with the supply,
+       so the window stays closed and the integrator alone acquires
    * - en rises with amb high
      - 310 to 512 ns, 277 to 415 ns with rng high
      - settle_ns of the wakeup bench from both rails, 100 us runs (rows ambient_wakeup and
@@ -447,9 +453,8 @@ schematic, in every run):
        the window takes the servo to its limit, and the ambient falls to 40 uA 10 ms later while act
        stays high, so no window opens and the integrator alone brings the servo back from its limit
 
-The settling times are those of the outputs alone. With amb high, fire a pulse only after the
-window has closed, about 1 us after en or amb rises; a pulse inside it stays at the outputs as an
-error for milliseconds.
+With amb high, fire a pulse only after the window has closed, up to 1.23 us after en or amb rises
+(text above); a pulse inside the window leaves an error at the outputs for milliseconds.
 
 Pins
 ----

@@ -791,3 +791,26 @@ Not fixed: a defined state for dcs and sl (for example the delay's switch on the
 dcs stays on the mirror) was not made or run, since there was no time left for the clean-clone run
 that any change of the servo needs. The runs are named in the datasheet's list of what is not covered.
 
+No window when en and amb rise with the supply
+----------------------------------------------
+
+dly is refilled through XMdd only while act is low, and with act high nothing pulls it up, so that
+the window's only DC state is closed. When en and amb rise with VDD, for example both tied high, dly
+starts at 0 V with act and the window never opens: the servo acquires on its integrator alone, in
+milliseconds. No bench of the project raises both with the supply; they raise en or amb with the
+supply up.
+
+Not fixed in the circuit: the datasheet and README say that the window opens only when en or amb
+rises with the supply up, and that en or amb must rise after the supply has settled.
+
+Residual with no ambient current
+--------------------------------
+
+With amb high and no ambient current the sink and source rest at their floor, and the residual is
+-2.45 to -8.86 mV over the four corners and -12.6 to -7.60 mV over 40 mismatch samples at fast_hot,
+6 of them outside ±10 mV (residual_mv of the dc bench, ``signoff sim signoff/mahlok.toml dc --at
+amb=1 --at iamb=0 --samples 40``, three cells extracted, servo schematic). The residual rows run at
+40 uA, where the same bench gives -1.62 to -4.68 mV.
+
+Not fixed in the circuit: the datasheet gives these figures and says that with amb high the servo,
+not the trim, sets the output's DC level.

@@ -152,12 +152,13 @@ the clean-clone CI run of that commit gave the same figures:
 
 The residual is the differential output with no pulse. ambient_match takes the sink against the
 source from 10 uA up to the servo's maximum (56 uA at slow_cold, beyond the bench's 60 uA at the
-other corners). For about 1 us after amb or en rises with the supply up, an acquisition window
-joins a fast stage to the integrator and a branch to its second stage, so the servo acquires the
-ambient within the window (ambient_acquire rows) and an enable with amb high settles as fast
-(ambient_wakeup rows), where the integrator alone would take milliseconds. In power-down every
-inner node of the servo is held at a rail, and the simulations need no shunt resistance from every
-node to ground.
+other corners). For up to 1.23 us after amb or en rises with the supply up (development runs of the
+acquire and wakeup decks, three cells extracted, servo schematic; datasheet, section Ambient light),
+an acquisition window joins a fast stage to the integrator and a branch to its second stage, so the
+servo acquires the ambient within the window (ambient_acquire rows) and an enable with amb high
+settles as fast (ambient_wakeup rows), where the integrator alone would take milliseconds. In
+power-down every inner node of the servo is held at a rail, and the simulations need no shunt
+resistance from every node to ground.
 
 The trimmed offset of the second range keeps the code that the production trim picked in the main
 range at 27 C. The second-range rows at fast_hot over mismatch use the operating bench at 80 uA.
